@@ -1,0 +1,56 @@
+# ctdsm build and checks
+
+PYTHON ?= python3
+KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+SEQ_PORTS := clk en dout pwr_on int_rst valid ovr vdd vss
+CONFIGS := $(wildcard signoff/*.toml)
+LIMITS := $(wildcard signoff/*.limits.toml)
+export TMPDIR ?= /tmp
+
+.PHONY: all build sim check test signoff pending loop clean
+
+all: build
+
+build: build/seq/ctdsm_seq.vvp build/seq/ctdsm_seq_gates.spice
+
+# Compile the sequencer for co-simulation in ngspice
+build/seq/ctdsm_seq.vvp: rtl/ctdsm_seq.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s ctdsm_seq -o $@ \
+	  $(KIT_HD)/verilog/primitives.v $(KIT_HD)/verilog/sky130_fd_sc_hd.v $<
+
+# Synthesise the sequencer and write its gates as a SPICE subcircuit
+build/seq/ctdsm_seq_gates.json: rtl/ctdsm_seq.sv scripts/synth_seq.tcl
+	mkdir -p $(@D)
+	SEQ_OUT=$(@D) yosys -q -l $(@D)/synth.log -c scripts/synth_seq.tcl
+
+build/seq/ctdsm_seq_gates.spice: build/seq/ctdsm_seq_gates.json scripts/gates_to_spice.py
+	$(PYTHON) scripts/gates_to_spice.py $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice \
+	  --top ctdsm_seq --ports "$(SEQ_PORTS)" -o $@
+
+loop:
+	$(PYTHON) model/loop.py
+
+# Run the whole modulator at the typical corner
+sim: build
+	signoff sim signoff/ctdsm.toml modulator --corner tt
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q -v '^SIGNOFF FAIL' || exit 1; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q -v '^SIGNOFF ERROR' || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+check: test signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,52 @@
+* ctdsm modulator at half scale
+.include circuits/ctdsm_core.spice
+.include circuits/ctdsm.spice
+.include benches/ctdsm_seq_cosim.spice
+
+* sequencer co-simulation models
+.model seq_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/ctdsm_seq.vvp"] delay=10p
+.model seq_dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+
+* modulator supply, and a separate one for the bench drivers
+vsupply vdd 0 {vdd}
+vdriver vdrv 0 {vdd}
+
+* reference from the bandgap
+vref_source vref_s 0 1.2
+rref vref_s vref 1k
+
+* input at +0.3 V differential, 0.9 V common mode, 1 kOhm source
+vinp_source inp_s 0 1.05
+vinn_source inn_s 0 0.75
+rinp inp_s vinp 1k
+rinn inn_s vinn 1k
+cinp vinp 0 200f
+cinn vinn 0 200f
+
+* oscillator clock through a kit buffer
+vclk_source clk_s 0 pulse(0 {vdd} 20n 300p 300p 48.53n 97.66n)
+xclk clk_s 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_4
+
+* enable at 1 us
+ven_source en_s 0 pwl(0 0 1u 0 1.0003u {vdd})
+xen en_s 0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2
+
+* modulator and its output load
+xdut vdd 0 vinp vinn vref clk en dout valid ovr ctdsm
+cdout dout 0 50f
+
+.save v(clk) v(en) v(dout) v(valid) i(vsupply) v(xdut.x1p) v(xdut.x1n)
+.tran 1n 28.8u
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=9
+rusage cputime
+run
+rusage cputime
+let x1 = v(xdut.x1p) - v(xdut.x1n)
+wrdata modulator.txt v(clk) v(en) v(dout) v(valid) i(vsupply) x1
+.endc
+.end

@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan of ctdsm was reviewed before design work started. Each row below is a failing case that the
+review showed by hand or with a small loop model, the fix that the design carries, and the bench or row
+that covers it. A row whose bench is not built yet names the place where it will come, and the item is on
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The MOS delay capacitor has no process corner in this kit, so res_high_po alone moves the DAC
+       charge by +19 % at ss_hot and -17 % at ff_cold, and the half-scale density leaves 0.70 to 0.80.
+     - high
+     - A PTAT share of about 13 % in the delay's charging current cancels the resistor's temperature
+       coefficient. The typical gain is centred between ss_hot and ff_cold (tt density near 0.744).
+       res_xhigh_po is not used, because ngspice loses its temperature coefficient.
+     - Rows density_typical and density_corners (bench modulator). td2 at every corner from
+       benches/delay.sp.
+   * - R2
+     - A second-order one-bit loop at OSR 64 falls below 66 dB SQNR at the ends of the Gm/C spread
+       (-25 % / +36 %) with an out-of-band gain of 3.
+     - high
+     - NTF with an out-of-band gain of 2.0 and a zero pair at fB/sqrt(3) from the resonator ctdsm_gres,
+       designed for the worst corner.
+     - model/loop.py prints the SQNR at 0.75, 1.0 and 1.36 times Gm2/C2. Row model_sndr (pending,
+       model not built).
+   * - R3
+     - Noise on the DAC charge was missing from the noise budget and takes SNDR near 65.8 dB.
+     - high
+     - td2 jitter at most 11 ps rms (ramp current at least 24 uA) and DAC bias lines filtered near
+       100 kHz, with the filter bypassed while int_rst is high.
+     - Model bench with .noise of ctdsm_pulse and ctdsm_bias (pending).
+   * - R4
+     - A free-running clock costs 2.3 to 2.6 uA in the sequencer's flops and 1 to 2 uA in the clock
+       buffers of the comparator and pulse generator in power-down.
+     - high
+     - Only the two synchroniser flops see the free-running clock. Every other flop is behind
+       sky130_fd_sc_hd__dlclkp, and clk enters ctdsm_comp and ctdsm_pulse through a gate held off by
+       pwr_on.
+     - Row powerdown_current (bench powerdown, clock running, stopped high and stopped low, with the
+       sequencer's gates at transistor level).
+   * - R5
+     - The current budget closes only on paper once HD3 and noise fixes are counted (434 to 457 uA).
+     - medium
+     - Block budgets of 125, 40, 5, 45, 10, 60, 70 and 60 uA (415 uA in all).
+     - Row supply_current (bench modulator) and the block current table in the README.
+   * - R6
+     - A full-scale input overloads the loop at the high-gain corner, with no detection or recovery.
+     - medium
+     - The sequencer counts equal bits and, past a run of 32, resets the integrators for two cycles,
+       drops valid and raises ovr until en falls.
+     - tests/test_seq.py (lasting and passing overload). The overload bench on transistors is pending.
+   * - R7
+     - Fixed-width pulses do not remove accumulated period jitter, which caps SNR near 58 dB at 1 % rms.
+     - medium
+     - The model prints SNDR with accumulated period jitter too, and the datasheet states the period
+       jitter that keeps SNDR within 2 dB of its jitter-free value.
+     - Model bench (pending).
+   * - R8
+     - int_rst is released 1.055 us after pwr_on at a short period, while the locked start-up row
+       allows 1.5 us.
+     - medium
+     - A row of the project's own holds bias settling to 0.8 us from zero state and after a supply
+       ramp.
+     - Row bias_settle_fast (bench startup). The wake-up at 0.9 Ts at ss_cold is pending.
+   * - R9
+     - A pulse taken from the clock level ends at the falling edge and follows the duty cycle.
+     - medium
+     - The pulse is a latch set by td1 after the rising edge and cleared by td2 of its own output.
+     - Rows dac_charge_shift and dac_duty_shift (bench dac_charge), and the planted fault
+       tests/faults/pulse_falling_edge.patch.
+   * - R10
+     - DAC switching loads the first integrator and a shared dump node floats to a rail.
+     - medium
+     - The dump node is held at the x1 common mode by a buffer, and the switched drain capacitance
+       stays at 5 fF or less a side.
+     - benches/int1_gain.sp (DC gain with a switched load) and the dac_charge bench.
+   * - R11
+     - The pulse ends too late at ss_hot for the summer to settle before the next edge.
+     - low
+     - td1 8 ns and td2 34 ns end the pulse by 48 ns at ss_hot.
+     - Row dac_pulse_end (bench dac_charge, pulse end at 0.9 Ts).
+   * - R12
+     - The full modulator run may exceed its CPU budget.
+     - low
+     - The CPU time of the typical run is printed by the modulator bench and recorded in the README.
+     - Bench modulator (cpu time in its log).
+   * - S1
+     - After an overload reset it was not stated whether valid returns, so a user may wait for it forever,
+       or valid may rise again within a lasting overload.
+     - medium
+     - Only ovr lasts until en falls. valid returns once the loop has run for more than the run limit
+       (33 cycles) after the release without another overload.
+     - tests/cases/seq_tb.sv (lasting and passing overload).
+   * - S2
+     - The supply-current row leaves out the running sequencer, because d_cosim draws nothing from vdd.
+     - medium
+     - The sequencer's gate netlist must be run at transistor level with en high and its current added
+       to supply_ua.
+     - Pending (listed in signoff/pending).
+   * - S3
+     - The overload detector sampled dout on the edge that changes it, with no guaranteed hold time.
+     - medium
+     - dout is captured on the falling edge of the gated clock, half a period after it changes, and
+       the run counter reads that flop.
+     - rtl/ctdsm_seq.sv. The hold check with a minimum input delay of 0 comes with the flow (pending).

@@ -1,0 +1,113 @@
+"""Waveform measurements"""
+
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A waveform that cannot give the figure asked for."""
+
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    header = [word.lower() for word in lines[0].split()]
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable line ({error})") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: expected {len(header)} columns of data")
+    columns = {}
+    for name in names:
+        if name.lower() not in header:
+            raise MeasureError(f"{path}: no column {name} (has {' '.join(header)})")
+        columns[name] = data[:, header.index(name.lower())]
+    if not np.all(np.diff(columns[names[0]]) >= 0):
+        raise MeasureError(f"{path}: {names[0]} is not monotonic")
+    return columns
+
+
+def crossings(time, value, level, rising=True):
+    """Interpolated times where value crosses level in one direction."""
+    above = value >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def first_crossing(time, value, level, rising=True, after=None):
+    """The first crossing, after a given time if one is named."""
+    found = crossings(time, value, level, rising)
+    if after is not None:
+        found = found[found > after]
+    if len(found) == 0:
+        direction = "rise" if rising else "fall"
+        raise MeasureError(f"the signal does not {direction} through {level:g}")
+    return float(found[0])
+
+
+def sample(time, value, at):
+    """Values at given times, linearly interpolated."""
+    at = np.asarray(at)
+    if np.any(at < time[0]) or np.any(at > time[-1]):
+        raise MeasureError("a sample time lies outside the waveform")
+    return np.interp(at, time, value)
+
+
+def mean_between(time, value, start, stop):
+    """Time average of value over [start, stop]."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} lies outside the waveform")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
+def ones_density(time, clock, bits, valid, vdd, cycles=256, settle=0.5):
+    """Ones-density of a bitstream over a number of clock cycles after valid rises.
+
+    Each bit is read half a period after the rising clock edge that decided it.
+    Returns the density and the start and stop times of the window.
+    """
+    half = vdd / 2
+    valid_time = first_crossing(time, valid, half)
+    edges = crossings(time, clock, half)
+    edges = edges[edges > valid_time]
+    if len(edges) < cycles + 1:
+        raise MeasureError(f"only {len(edges)} clock edges after valid, {cycles + 1} needed")
+    edges = edges[: cycles + 1]
+    period = np.diff(edges)
+    levels = sample(time, bits, edges[:-1] + settle * period)
+    if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
+        raise MeasureError("a bit is between the logic levels when it is read")
+    return float(np.mean(levels > half)), float(edges[0]), float(edges[-1])
+
+
+def harmonic_dbc(time, value, order=3):
+    """Level of a harmonic against the fundamental, in dBc, for a coherently sampled tone.
+
+    The record must be uniformly sampled over a whole number of periods.
+    """
+    steps = np.diff(time)
+    if len(value) < 16 or np.ptp(steps) > 1e-6 * np.mean(steps):
+        raise MeasureError("the record is not uniformly sampled (linearize it first)")
+    # drop the repeated end point of a closed record
+    samples = value[:-1] if np.isclose(value[0], value[-1], rtol=0, atol=1e-12 * np.ptp(value)) else value
+    spectrum = np.abs(np.fft.rfft(samples - np.mean(samples)))
+    fundamental = int(np.argmax(spectrum))
+    if fundamental == 0 or order * fundamental >= len(spectrum):
+        raise MeasureError("no tone found below a third of the sample rate")
+    neighbours = [spectrum[i] for i in (fundamental - 1, fundamental + 1) if 0 < i < len(spectrum)]
+    if max(neighbours) > 1e-3 * spectrum[fundamental]:
+        raise MeasureError("the record is not a whole number of periods")
+    return float(20 * np.log10(max(spectrum[order * fundamental], 1e-30) / spectrum[fundamental]))
