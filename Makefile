@@ -40,10 +40,11 @@ test: build
 
 signoff: build
 	@set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	  log=build/signoff-$$(basename $$config .toml).log; \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q -v '^SIGNOFF FAIL' || exit 1; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q -v '^SIGNOFF ERROR' || exit 1; \
+	  signoff run $$config > $$log 2>&1 || true; \
+	  cat $$log; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || exit 1; \
 	done
 
 pending:
