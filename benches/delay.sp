@@ -8,11 +8,13 @@ von pwr_on 0 {vdd}
 vonb pwr_onb 0 0
 
 * clock through a kit buffer
-vclk clk_ideal 0 pulse(0 {vdd} 20n 200p 200p 48.63n 97.66n)
+vclk clk_source 0 pulse(0 {vdd} 20n 200p 200p 48.63n 97.66n)
+rclk clk_source clk_ideal 100
 xbuf_clk clk_ideal 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
 * comparator stand-in, q toggles 3 ns after each edge
-vpat pattern 0 pulse(0 {vdd} 23n 200p 200p 97.46n 195.32n)
+vpat pattern_source 0 pulse(0 {vdd} 23n 200p 200p 97.46n 195.32n)
+rpat pattern_source pattern 100
 xinv_qb pattern 0 0 vdd vdd qb sky130_fd_sc_hd__inv_1
 xinv_q qb 0 0 vdd vdd q sky130_fd_sc_hd__inv_1
 
@@ -29,11 +31,14 @@ cdnb dnb 0 4f
 cdump dump 0 6f
 cdumpb dumpb 0 6f
 
+.csparam half={vdd/2}
+
+* trapezoidal integration rings on the clock edges
+.option method=gear
 .tran 20p 800n
 .control
 save v(clk) v(dump) v(up) v(dn) v(xdut.ramp) v(xdut.pulse) i(vdd_pulse)
 run
-let half = {vdd}/2
 meas tran t_edge when v(clk)=half rise=6
 meas tran t_start when v(dump)=half fall=6
 meas tran t_end when v(dump)=half rise=6

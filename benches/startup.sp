@@ -47,7 +47,10 @@ cdump vdump 0 200f
 idump vdump 0 1u
 .ends
 
-.tran 1n 3.1u uic
+* Use Gear integration, because trapezoidal ringing in the diode currents outlives every edge and is
+* only cleared at the next breakpoint, which reads as a late excursion.
+.option method=gear
+.tran 1n 3.1u 0 5n uic
 .control
 run
 

@@ -13,7 +13,7 @@ xcore vdd vss vref pwr_on pwr_onb vcm vthr ib_int1 ib_int2 ib_gres ib_sum ib_dac
 * PTAT reference, 1 uA a branch
 xbm_n1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; weak inversion
 xbm_n2 pgate ngate bms vss sky130_fd_pr__nfet_01v8 w=32 nf=8 l=1 ad=4.64 as=4.64 pd=36.64 ps=36.64 ; K = 8
-xbm_r bms vss vss sky130_fd_pr__res_high_po_0p35 l=62 ; n Vt ln 8 over 1 uA
+xbm_r bms vss vss sky130_fd_pr__res_high_po_0p35 l=75 ; n Vt ln 8 over 1 uA
 xbm_p1 ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit, 1 uA
 xbm_p2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -75,12 +75,12 @@ xra_out ib_ramp pramp vdd vdd sky130_fd_pr__pfet_01v8 w=32 nf=16 l=1 ad=4.64 as=
 * The replica is the int1 pair scaled by N = 20 (width and tails divided, degeneration multiplied), driven
 * by vref/4 between vcm and vthr. Its drains are folded through PMOS cascodes with grounded gates, because
 * a PMOS diode at ss_cold would put the native drain below its source.
-xrep_ta rep_sa nbias vss vss sky130_fd_pr__nfet_01v8 w=4 nf=2 l=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; 2 uA, int1 tail / 20
-xrep_tb rep_sb nbias vss vss sky130_fd_pr__nfet_01v8 w=4 nf=2 l=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xrep_ta rep_sa nbias vss vss sky130_fd_pr__nfet_01v8 w=3.6 nf=2 l=2 ad=0.52 as=1.04 pd=4.22 ps=8.44 ; 1.8 uA, int1 tail / 20
+xrep_tb rep_sb nbias vss vss sky130_fd_pr__nfet_01v8 w=3.6 nf=2 l=2 ad=0.52 as=1.04 pd=4.22 ps=8.44
 xrep_ma fold_a vcm rep_sa vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; int1 pair / 20
 xrep_mb fold_b vthr rep_sb vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrep_ra rep_sa rep_mid vss sky130_fd_pr__res_high_po_1p41 l=2010 ; int1 degeneration times 20
-xrep_rb rep_mid rep_sb vss sky130_fd_pr__res_high_po_1p41 l=2010
+xrep_ra rep_sa rep_mid vss sky130_fd_pr__res_high_po_1p41 l=1760 ; int1 degeneration times 20
+xrep_rb rep_mid rep_sb vss sky130_fd_pr__res_high_po_1p41 l=1760
 xrep_sa fold_a pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 nf=3 l=1 ad=0.87 as=1.16 pd=6.87 ps=9.16 ; 3 uA, above the tail at every corner
 xrep_sb fold_b pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 nf=3 l=1 ad=0.87 as=1.16 pd=6.87 ps=9.16
 xrep_ca rep_na vss fold_a vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fold node one vsg above ground
@@ -94,7 +94,7 @@ xrep_kx rep_px rep_px vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd
 xrep_kp pdac rep_px vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrep_kb pdac rep_nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdac_diode pdac pdac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.6 uA
-xdac_out ib_dac pdac vdd vdd sky130_fd_pr__pfet_01v8 w=28 nf=14 l=1 ad=4.06 as=4.06 pd=32.06 ps=32.06 ; times 14, I_dac / 4
+xdac_out ib_dac pdac vdd vdd sky130_fd_pr__pfet_01v8 w=30 nf=15 l=1 ad=4.35 as=4.35 pd=34.9 ps=34.9 ; times 15, I_dac / 4
 
 * dump buffer, unity follower of vcm
 xdu_tail dutail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 nf=4 l=2 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; 4 uA

@@ -18,17 +18,18 @@ xcn_filt1 vss ngate vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd
 xcn_filt2 vss ngate vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * PMOS reference, fed by a copy of the NMOS diode
-xmn_c1 nc_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy, 4 units
-xmn_c2 nc_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_c3 nc_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_c4 nc_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_ccas pcas ib nc_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrp_cas pdiode pcas vss sky130_fd_pr__res_high_po_0p35 l=24 ; 0.3 V at 12.6 uA
-xmp_dcas pdiode pcas pd_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_d1 pd_mid pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; diode, 4 units
-xmp_d2 pd_mid pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmp_d3 pd_mid pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmp_d4 pd_mid pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The copy has no cascode, because the PMOS gates sit near 0.4 V at ss_cold
+* (|Vth| near 1.1 V), which leaves too little room under pcas.
+xmn_c1 pcas ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy, 4 units
+xmn_c2 pcas ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_c3 pcas ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_c4 pcas ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp_cas pdiode pcas vss sky130_fd_pr__res_high_po_0p35 l=16 ; 0.2 V at 12.6 uA
+xmp_dcas pdiode pcas pd_mid pd_mid sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_d1 pd_mid pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; diode, 4 units
+xmp_d2 pd_mid pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_d3 pd_mid pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_d4 pd_mid pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PMOS line filter, bypassed in reset
 xrp_filt1 pdiode pf_mid vss sky130_fd_pr__res_high_po_0p35 l=220
@@ -53,28 +54,30 @@ xmn_u11 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.
 xmn_cas nout ib nsrc vss sky130_fd_pr__nfet_01v8 w=6 nf=2 l=0.5 ad=0.87 as=1.74 pd=3.58 ps=7.16
 
 * PMOS source, 11 units
-xmp_u1 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmp_u2 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmp_u3 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmp_u4 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmp_u5 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmp_u6 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmp_u7 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmp_u8 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmp_u9 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmp_u10 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmp_u11 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmp_cas pout pcas psrc vdd sky130_fd_pr__pfet_01v8 w=12 nf=2 l=0.5 ad=1.74 as=3.48 pd=6.58 ps=13.16
+xmp_u1 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_u2 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_u3 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_u4 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_u5 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_u6 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_u7 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_u8 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_u9 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_u10 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_u11 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* own well, no body effect on the cascode
+xmp_cas pout pcas psrc psrc sky130_fd_pr__pfet_01v8 w=12 nf=2 l=0.5 ad=1.74 as=3.48 pd=6.58 ps=13.16
 
 * steering switches
-* Native NMOS for every switch, because near 0.9 V at 1.62 V neither thin-oxide
+* The sink side uses thin-oxide NMOS, because nout sits low and sees a full gate drive.
+* The source side uses native NMOS, because near 1.1 V at 1.62 V neither thin-oxide
 * device has the overdrive to pass I_dac with a small drop.
-xms_pup x1p up nout vss sky130_fd_pr__nfet_03v3_nvt w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xms_pdn x1n dn nout vss sky130_fd_pr__nfet_03v3_nvt w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xms_pdump vdump dump nout vss sky130_fd_pr__nfet_03v3_nvt w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xms_nup pout up x1n vss sky130_fd_pr__nfet_03v3_nvt w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xms_ndn pout dn x1p vss sky130_fd_pr__nfet_03v3_nvt w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xms_ndump pout dump vdump vss sky130_fd_pr__nfet_03v3_nvt w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xms_pup x1p up nout vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms_pdn x1n dn nout vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms_pdump vdump dump nout vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms_nup pout up x1n vss sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xms_ndn pout dn x1p vss sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xms_ndump pout dump vdump vss sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * power-down clamps
 xoff_ndiode ndiode pwr_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -6,20 +6,20 @@
 xib ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * split tails
-xtail_p sp ib vss vss sky130_fd_pr__nfet_01v8 w=8 nf=4 l=2 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; 40 uA, 4 units
-xtail_n sn ib vss vss sky130_fd_pr__nfet_01v8 w=8 nf=4 l=2 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xtail_p sp ib vss vss sky130_fd_pr__nfet_01v8 w=7.2 nf=4 l=2 ad=1.04 as=1.57 pd=8.44 ps=12.66 ; 36 uA
+xtail_n sn ib vss vss sky130_fd_pr__nfet_01v8 w=7.2 nf=4 l=2 ad=1.04 as=1.57 pd=8.44 ps=12.66
 
 * native pair, drains crossed so vin > 0 raises x1
 xin_p fold_n vinp sp vss sky130_fd_pr__nfet_03v3_nvt w=40 nf=8 l=0.9 ad=5.8 as=6.96 pd=47.2 ps=56.64 ; gm near 0.7 mS
 xin_n fold_p vinn sn vss sky130_fd_pr__nfet_03v3_nvt w=40 nf=8 l=0.9 ad=5.8 as=6.96 pd=47.2 ps=56.64
 
 * degeneration, split around the centre
-xrd_p sp rd_mid vss sky130_fd_pr__res_high_po_1p41 l=100.5 ; Rd + 2/gm = 50 kOhm
-xrd_n rd_mid sn vss sky130_fd_pr__res_high_po_1p41 l=100.5
+xrd_p sp rd_mid vss sky130_fd_pr__res_high_po_1p41 l=88 ; Rd + 2/gm = 50 kOhm
+xrd_n rd_mid sn vss sky130_fd_pr__res_high_po_1p41 l=88
 
 * folding sources
-xtop_p fold_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 nf=32 l=2 ad=11.6 as=12.0 pd=171.6 ps=177.4 ; 56 uA, low Vdsat for headroom
-xtop_n fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 nf=32 l=2 ad=11.6 as=12.0 pd=171.6 ps=177.4
+xtop_p fold_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 nf=48 l=2 ad=17.4 as=17.8 pd=259.2 ps=264.8 ; 56 uA, low Vdsat for headroom
+xtop_n fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 nf=48 l=2 ad=17.4 as=17.8 pd=259.2 ps=264.8
 
 * output cascodes
 xcp_p x1p vbc fold_p fold_p sky130_fd_pr__pfet_01v8 w=40 nf=8 l=1 ad=5.8 as=6.96 pd=47.2 ps=56.64 ; own well, weak inversion for headroom
@@ -30,28 +30,28 @@ xcn_n x1n vnc cs_n vss sky130_fd_pr__nfet_01v8 w=10 nf=2 l=1 ad=1.45 as=2.9 pd=1
 * output sinks, fixed part and common-mode part
 xsk_p cs_p ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 10 uA
 xsk_n cs_n ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xskc_p cs_p cfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 5 uA at balance
-xskc_n cs_n cfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xskc_p cs_p cfb vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=4 ad=1.89 as=1.89 pd=13.58 ps=13.58 ; 7 uA at balance
+xskc_n cs_n cfb vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=4 ad=1.89 as=1.89 pd=13.58 ps=13.58
 
 * PMOS cascode bias, self-cascoded replica
 xbc_top bc_a vbc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; triode, sets the fold headroom
 xbc_cas vbc vbc bc_a bc_a sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; cascode density
-xbc_sink vbc ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=13 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.75 uA, unit width
+xbc_sink vbc ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=19.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.2 uA, unit width
 
 * folding source bias, cascoded replica
 xbp_top bp_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.72 as=0.72 pd=5.58 ps=5.58 ; one finger of the top
 xbp_cas vbp vbc bp_a bp_a sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xbp_sink vbp ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=13 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.75 uA, unit width
+xbp_sink vbp ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=19.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.2 uA, unit width
 
 * NMOS cascode bias
-xbn_src vnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.72 as=0.72 pd=5.58 ps=5.58 ; 1.75 uA, unit width
+xbn_src vnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.72 as=0.72 pd=5.58 ps=5.58 ; 1.2 uA
 xbn_cas vnc vnc bn_a vss sky130_fd_pr__nfet_01v8 w=1.1 l=1 ad=0.32 as=0.32 pd=2.78 ps=2.78 ; cascode density
-xbn_bot bn_a vnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; triode, sets the sink headroom
+xbn_bot bn_a vnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; triode, sets the sink headroom
 
 * common-mode sense followers
-xfol_p vdd x1p fol_p vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfol_n vdd x1n fol_n vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfol_r vdd vcm fol_r vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reference follower
+xfol_p vdd x1p fol_p vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfol_n vdd x1n fol_n vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfol_r vdd vcm fol_r vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; reference follower
 xfs_p fol_p ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 uA
 xfs_n fol_n ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfs_r fol_r ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -61,11 +61,11 @@ xavg_p fol_p cms vss sky130_fd_pr__res_high_po_0p35 l=800 ; 800 kOhm, 0.3 uA at 
 xavg_n fol_n cms vss sky130_fd_pr__res_high_po_0p35 l=800
 
 * error pair into the common-mode sink diode
-xerr_s vdd cms err_t vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xerr_r cfb fol_r err_t vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xerr_t err_t ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 uA
-xerr_src cfb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 nf=2 l=2 ad=0.72 as=1.45 pd=5.58 ps=11.16 ; 3.5 uA, 2.5 uA to the diode
-xcfb cfb cfb vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=3 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xerr_s vdd cms err_t vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xerr_r cfb fol_r err_t vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xerr_t err_t ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=13.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.5 uA
+xerr_src cfb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 nf=2 l=2 ad=0.72 as=1.45 pd=5.58 ps=11.16 ; 2.3 uA, 1.6 uA to the diode
+xcfb cfb cfb vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08
 
 * integration capacitors to vss
 xc1p_a x1p vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50

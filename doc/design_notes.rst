@@ -13,8 +13,8 @@ Enable unknown at time zero
    ``en`` low at time zero, as the chip's enable logic does.
 
 Overload detector hold time
-   The run counter first read ``dout`` on the rising edge of the gated clock, the same edge on which the
-   comparator changes it, so the clock tree's delay left no hold margin. ``dout`` is now captured on the
+   In the plan the run counter read ``dout`` on the rising edge of the gated clock, the same edge on
+   which the comparator changes it, so the clock tree's delay left no hold margin. ``dout`` is now captured on the
    falling edge, half a period after it settles, and the run counter reads that flop.
 
 Yosys renaming in a Tcl script
