@@ -33,15 +33,15 @@ cdumpb dumpb 0 6f
 
 .csparam half={vdd/2}
 
-* trapezoidal integration rings on the clock edges
-.option method=gear
-.tran 20p 800n
+* cap the step, gear integration stops at the second clock edge
+.tran 20p 800n 0 50p
 .control
 save v(clk) v(dump) v(up) v(dn) v(xdut.ramp) v(xdut.pulse) i(vdd_pulse)
 run
 meas tran t_edge when v(clk)=half rise=6
-meas tran t_start when v(dump)=half fall=6
-meas tran t_end when v(dump)=half rise=6
+let drive = v(up) + v(dn)
+meas tran t_start when drive=half rise=6
+meas tran t_end when drive=half fall=6
 meas tran q_supply integ i(vdd_pulse) from=210.66n to=795.62n
 let td1_ns = (t_start - t_edge)*1e9
 let td2_ns = (t_end - t_start)*1e9

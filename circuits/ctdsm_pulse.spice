@@ -49,8 +49,8 @@ xmp_inramp detect_a ramp tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1
 xmp_inthr detect_b vthr tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_loada detect_a detect_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_loadb detect_b detect_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* half of loadb, trips just past balance
-xmn_gain detect_c detect_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* same as loadb, trips at balance
+xmn_gain detect_c detect_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 6 uA, flows only while tripped
 xmp_gain detect_c pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xinv_clear detect_c vss vss vdd vdd clear sky130_fd_sc_hd__inv_1
@@ -62,8 +62,9 @@ xnand_clock clk pwr_on vss vss vdd vdd clock_b sky130_fd_sc_hd__nand2_1
 xmp_delay pmid2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp_delays delay_ramp clock_b pmid2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn_delays delay_ramp clock_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* td1 near 8 ns, over 6 ns at ss_cold
-xcn_delay vss delay_ramp vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* td1 near 8 ns
+xcn_delay1 vss delay_ramp vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcn_delay2 vss delay_ramp vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xinv_delay1 delay_ramp vss vss vdd vdd delay_b sky130_fd_sc_hd__inv_1
 xinv_delay2 delay_b vss vss vdd vdd delay_clock sky130_fd_sc_hd__inv_1
 
