@@ -24,7 +24,6 @@ is listed in `signoff/pending`, which `make check` prints.
 | gm1 HD3 at full scale | -64.1 dBc (-60.2 dBc at ff_cold) | tt | gm1_hd3 | schematic |
 | Bias settling, worst of enable and supply ramp | 0.26 us | tt | startup | schematic |
 | Sequencer current while converting | 3.43 uA | tt | seq_current | schematic (gates) |
-| td1, td2 | 5.07 ns, 38.87 ns | tt | delay | schematic |
 | Model SQNR at -6 dBFS, 0.75 / 1.0 / 1.36 times Gm2/C2 | 68.2 / 72.9 / 70.6 dB | - | `make loop` | model |
 
 ## Commands
