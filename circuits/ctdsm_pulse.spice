@@ -34,9 +34,8 @@ xcn_ramp1 vss ramp vss vss sky130_fd_pr__nfet_01v8 w=8 l=5 ad=2.32 as=2.32 pd=16
 xcn_ramp2 vss ramp vss vss sky130_fd_pr__nfet_01v8 w=8 l=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcn_ramp3 vss ramp vss vss sky130_fd_pr__nfet_01v8 w=8 l=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcn_ramp4 vss ramp vss vss sky130_fd_pr__nfet_01v8 w=8 l=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 104 um2 PMOS accumulation
+* 52 um2 PMOS accumulation, sets td2 to 34 ns
 xcp_ramp1 vss ramp vss vss sky130_fd_pr__pfet_01v8 w=8 l=6.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcp_ramp2 vss ramp vss vss sky130_fd_pr__pfet_01v8 w=8 l=6.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * empties 0.8 pC within 2 ns
 xmn_reset ramp pulse_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -64,7 +63,7 @@ xmp_delays delay_ramp clock_b pmid2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.
 xmn_delays delay_ramp clock_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * td1 near 8 ns
 xcn_delay1 vss delay_ramp vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcn_delay2 vss delay_ramp vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcn_delay2 vss delay_ramp vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.7 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xinv_delay1 delay_ramp vss vss vdd vdd delay_b sky130_fd_sc_hd__inv_1
 xinv_delay2 delay_b vss vss vdd vdd delay_clock sky130_fd_sc_hd__inv_1
 
