@@ -1,6 +1,6 @@
 * ctdsm second integrator
 
-.subckt ctdsm_int2 vdd vss x2p x2n x2p x2n vcm ib int_rst int_rstb pwr_on pwr_onb
+.subckt ctdsm_int2 vdd vss x1p x1n x2p x2n vcm ib int_rst int_rstb pwr_on pwr_onb
 
 * bias input, 5 uA
 xib ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

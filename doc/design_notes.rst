@@ -34,3 +34,7 @@ Native NMOS length
    The kit's ``nfet_03v3_nvt`` model has bins only for L from 0.5 um to 0.908 um. A longer device
    fails to find a model, so the native pairs use L = 0.9 um and gain their output resistance from the
    cascodes.
+
+Second integrator port list
+   ``ctdsm_int2`` listed ``x2p x2n`` twice on its subcircuit line, so its input gates were left
+   unconnected. The port list now reads ``x1p x1n x2p x2n`` as in the top cell.
