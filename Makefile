@@ -44,7 +44,7 @@ signoff: build
 	  echo "== signoff run $$config"; \
 	  signoff run $$config > $$log 2>&1 || true; \
 	  cat $$log; \
-	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || exit 1; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || exit 1; \
 	done
 
 pending:
