@@ -1,6 +1,13 @@
 * ctdsm first integrator
 
 .subckt ctdsm_int1 vdd vss vinp vinn x1p x1n vcm ib int_rst int_rstb pwr_on pwr_onb
+xcore vdd vss vinp vinn x1p x1n vcm ib int_rst int_rstb pwr_on pwr_onb cfb cfb ctdsm_int1_core
+.ends ctdsm_int1
+
+* integrator core
+* The common-mode loop is split at node cfb into cmfb_out (error amplifier and diode) and cmfb_in
+* (common-mode sink gates), so that the loop testbench can open it without a copy of this circuit.
+.subckt ctdsm_int1_core vdd vss vinp vinn x1p x1n vcm ib int_rst int_rstb pwr_on pwr_onb cmfb_out cmfb_in
 
 * bias input, 10 uA unit
 xib ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -30,8 +37,8 @@ xcn_n x1n vnc cs_n vss sky130_fd_pr__nfet_01v8 w=10 nf=2 l=1 ad=1.45 as=2.9 pd=1
 * output sinks, fixed part and common-mode part
 xsk_p cs_p ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 10 uA
 xsk_n cs_n ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xskc_p cs_p cfb vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=4 ad=1.89 as=1.89 pd=13.58 ps=13.58 ; 7 uA at balance
-xskc_n cs_n cfb vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=4 ad=1.89 as=1.89 pd=13.58 ps=13.58
+xskc_p cs_p cmfb_in vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=4 ad=1.89 as=1.89 pd=13.58 ps=13.58 ; 7 uA at balance
+xskc_n cs_n cmfb_in vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=4 ad=1.89 as=1.89 pd=13.58 ps=13.58
 
 * PMOS cascode bias, self-cascoded replica
 xbc_top bc_a vbc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; triode, sets the fold headroom
@@ -62,10 +69,10 @@ xavg_n fol_n cms vss sky130_fd_pr__res_high_po_0p35 l=800
 
 * error pair into the common-mode sink diode
 xerr_s vdd cms err_t vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xerr_r cfb fol_r err_t vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xerr_r cmfb_out fol_r err_t vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xerr_t err_t ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=13.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.5 uA
-xerr_src cfb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 nf=2 l=2 ad=0.72 as=1.45 pd=5.58 ps=11.16 ; 2.3 uA, 1.6 uA to the diode
-xcfb cfb cfb vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xerr_src cmfb_out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 nf=2 l=2 ad=0.72 as=1.45 pd=5.58 ps=11.16 ; 2.3 uA, 1.6 uA to the diode
+xcfb cmfb_out cmfb_out vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08
 
 * integration capacitors to vss
 xc1p_a x1p vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -73,17 +80,15 @@ xc1p_b x1p vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xc1n_a x1n vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xc1n_b x1n vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* reset to vcm
+* differential reset
+* The common-mode loop sets the level during reset. Switches to vcm would load the divider with
+* the integration capacitors and hold vcm near ground for microseconds after power-up.
 xrs_pn x1p int_rst x1n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrs_pp x1p int_rstb x1n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrs_np x1p int_rst vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrs_pcp x1p int_rstb vcm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrs_nn x1n int_rst vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrs_pcn x1n int_rstb vcm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down clamps
 xoff_ib ib pwr_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoff_cfb cfb pwr_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoff_cfb cmfb_out pwr_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoff_vnc vnc pwr_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoff_vbp vbp pwr_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoff_vbc vbc pwr_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -94,6 +99,5 @@ xoff_x1n x1n pwr_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 xoff_csp cs_p pwr_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoff_csn cs_n pwr_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoff_cms cms pwr_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoff_fr fol_r pwr_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoff_et err_t pwr_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ends ctdsm_int1
+.ends ctdsm_int1_core

@@ -63,6 +63,13 @@ xcmfb_ref cmfb vcm cmtail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 
 xcmfb_diode cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 uA, mirror 1:4
 xcmfb_off cmfb pwr_on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* common-mode loop compensation
+* The Miller capacitors split the output pole from the load mirror pole, which left the common-mode
+* loop 34 degrees at tt without them. The mirror gate carries no differential signal, so the
+* differential loop sees only 40 fF more on each output.
+xcc_p vsp cmfb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 ; 40 fF, 74 degrees at tt, 73 at ff_cold
+xcc_n vsn cmfb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+
 * hold the outputs low in power-down
 xout_offp vsp pwr_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xout_offn vsn pwr_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -82,7 +82,7 @@ that covers it. A row whose bench is not built yet names the place where it will
      - medium
      - The dump node is held at the x1 common mode by a buffer, and the switched drain capacitance
        stays at 5 fF or less a side.
-     - benches/int1_gain.sp (DC gain with a switched load) and the dac_charge bench.
+     - int1_dc_gain_db from the loops bench and charge_pc from the dac_charge bench.
    * - R11
      - The pulse ends too late at ss_hot for the summer to settle before the next edge.
      - low
