@@ -3,12 +3,13 @@
 .subckt ctdsm_dac vdd vss x1p x1n vdump ib up upb dn dnb dump dumpb int_rst int_rstb pwr_on pwr_onb
 
 * NMOS reference, self-biased cascode
-xrn_cas ib ndiode vss sky130_fd_pr__res_high_po_0p35 l=24 ; 0.3 V at 12.6 uA
-xmn_dcas ndiode ib nd_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn_d1 nd_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode, 4 units
+xrn_cas ib ndiode vss sky130_fd_pr__res_high_po_0p35 l=33 ; 0.3 V at 9.1 uA
+xmn_dcas ndiode ib nd_mid vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.46 as=0.46 pd=3.78 ps=3.78 ; current density of the sink cascode
+xmn_d1 nd_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode, 5 units of 1.8 uA
 xmn_d2 nd_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_d3 nd_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_d4 nd_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_d5 nd_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * NMOS line filter, bypassed in reset
 xrn_filt1 ndiode nf_mid vss sky130_fd_pr__res_high_po_0p35 l=220 ; 400 kOhm in two halves
@@ -18,18 +19,25 @@ xcn_filt1 vss ngate vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd
 xcn_filt2 vss ngate vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * PMOS reference, fed by a copy of the NMOS diode
-* The copy has no cascode, because the PMOS gates sit near 0.4 V at ss_cold
-* (|Vth| near 1.1 V), which leaves too little room under pcas.
-xmn_c1 pcas ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy, 4 units
-xmn_c2 pcas ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_c3 pcas ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_c4 pcas ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrp_cas pdiode pcas vss sky130_fd_pr__res_high_po_0p35 l=16 ; 0.2 V at 12.6 uA
-xmp_dcas pdiode pcas pd_mid pd_mid sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_d1 pd_mid pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; diode, 4 units
+* The copy is cascoded from ib so that its drain sits at nd_mid. At ss_cold the PMOS gates sit
+* near 0.45 V (|Vth| near 1.1 V), the copy cascode leaves saturation and the source gives about
+* 2% less than the sink.
+xmn_c1 nc_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy, 5 units
+xmn_c2 nc_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_c3 nc_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_c4 nc_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_c5 nc_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_ccas pcas ib nc_mid vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.46 as=0.46 pd=3.78 ps=3.78
+xrp_cas pdiode pcas vss sky130_fd_pr__res_high_po_0p35 l=22 ; 0.2 V at 9.1 uA
+* The source units run near 0.1 V of source-drain voltage, where 10 mV moves their current by
+* about 2%. The diode cascode is narrower than the current ratio asks, so that pd_mid sits at psrc
+* although its drain is 0.2 V further away.
+xmp_dcas pdiode pcas pd_mid pd_mid sky130_fd_pr__pfet_01v8 w=2.85 l=0.5 ad=0.83 as=0.83 pd=7.08 ps=7.08
+xmp_d1 pd_mid pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; diode, 5 units
 xmp_d2 pd_mid pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp_d3 pd_mid pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp_d4 pd_mid pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_d5 pd_mid pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PMOS line filter, bypassed in reset
 xrp_filt1 pdiode pf_mid vss sky130_fd_pr__res_high_po_0p35 l=220
@@ -38,7 +46,7 @@ xmp_byp pdiode int_rstb pgate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=
 xcp_filt1 vdd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xcp_filt2 vdd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
-* NMOS sink, 11 units
+* NMOS sink, 19 units against the 5 of the diode for 34.5 uA from 9.12 uA
 xmn_u1 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_u2 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_u3 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -50,10 +58,18 @@ xmn_u8 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.5
 xmn_u9 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_u10 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_u11 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_u12 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_u13 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_u14 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_u15 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_u16 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_u17 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_u18 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_u19 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * one cascode, shared drain keeps the switched node small
 xmn_cas nout ib nsrc vss sky130_fd_pr__nfet_01v8 w=6 nf=2 l=0.5 ad=0.87 as=1.74 pd=3.58 ps=7.16
 
-* PMOS source, 11 units
+* PMOS source, 19 units against the 5 of the diode
 xmp_u1 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp_u2 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp_u3 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -65,6 +81,14 @@ xmp_u8 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.
 xmp_u9 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp_u10 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp_u11 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_u12 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_u13 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_u14 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_u15 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_u16 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_u17 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_u18 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_u19 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * own well, no body effect on the cascode
 xmp_cas pout pcas psrc psrc sky130_fd_pr__pfet_01v8 w=12 nf=2 l=0.5 ad=1.74 as=3.48 pd=6.58 ps=13.16
 

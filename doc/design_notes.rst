@@ -38,3 +38,47 @@ Native NMOS length
 Second integrator port list
    ``ctdsm_int2`` listed ``x2p x2n`` twice on its subcircuit line, so its input gates were left
    unconnected. The port list now reads ``x1p x1n x2p x2n`` as in the top cell.
+
+Integrators
+-----------
+
+Reset switches to vcm
+   The integrators were first reset by switches from each output to ``vcm``. The switches loaded the
+   reference divider with all four integration capacitors, so ``vcm`` rose at about 0.3 V/us after
+   power-up and was still near 0.35 V when ``int_rst`` fell. The reset now only shorts the two outputs
+   of each integrator, and the common-mode loop sets their level during reset.
+
+Power-down current in the common-mode reference follower
+   In power-down ``vcm`` follows ``vref`` to 1.2 V, while a clamp held the source of the reference
+   follower at ground, so each integrator drew 41 uA with the modulator off. The clamp was removed.
+   The follower's current source is off in power-down, so its source floats without current.
+
+First integrator common-mode range
+   The loops bench at the locked corners puts the x1 common mode at 0.78 V (ss_hot) to 0.96 V
+   (ss_cold) against 0.898 V. At ff, 1.98 V, -40 C with high resistors, outside the locked corners, the
+   common-mode loop runs out of range and x1 sits at 1.72 V. The loop's correction range (diode current
+   0.8 to 2.3 uA) is smaller than the spread of the folding sources against the tails and sinks. This is
+   open and is taken up with the corners.
+
+Summer
+------
+
+Common-mode loop margin
+   The summer's common-mode loop had 34.5 degrees at tt, because its output pole (about 3 MHz) and the
+   load mirror's gate pole (about 47 MHz) were too close for a crossing near 55 MHz. Load capacitors
+   fixed it only at 200 fF a side, which cut the closed-loop bandwidth to 54 MHz. Miller capacitors of
+   about 40 fF from each output to the mirror gate give 74.5 degrees at tt, and the closed-loop
+   bandwidth stays at 88 MHz.
+
+Benches
+-------
+
+Loop breaks need the outer cells
+   signoff loads a cell's file only when the deck instantiates the listed cell, so a loops deck that used
+   only the ``*_core`` cells failed with an unknown subcircuit. The loops bench also builds a closed copy
+   from the outer cells, which gives the first integrator's DC gain as well.
+
+Co-simulation and rejected time steps
+   ``d_cosim`` can't take back a time step. When ngspice rejects a step just after the sequencer has
+   advanced (at the power-up of every block, 1.19 us into the run), Icarus stops with a time reversal.
+   This was seen in every mismatch sample of the modulator bench, and not at tt.
