@@ -29,18 +29,18 @@ xrun vdd_run 0 vinp vinn vref clk_run en dout_run valid_run ovr_run ctdsm
 xhold_high vdd_high 0 vinp vinn vref clk_high en dout_high valid_high ovr_high ctdsm
 xhold_low vdd_low 0 vinp vinn vref clk_low en dout_low valid_low ovr_low ctdsm
 
-.tran 1n 4u
+.tran 1n 2.5u
 
 .control
 run
-meas tran i_run avg i(vsupply_run) from=2u to=4u
-meas tran i_high avg i(vsupply_high) from=2u to=4u
-meas tran i_low avg i(vsupply_low) from=2u to=4u
+meas tran i_run avg i(vsupply_run) from=1.5u to=2.5u
+meas tran i_high avg i(vsupply_high) from=1.5u to=2.5u
+meas tran i_low avg i(vsupply_low) from=1.5u to=2.5u
 let run_ua = -1e6 * i_run
 let high_ua = -1e6 * i_high
 let low_ua = -1e6 * i_low
 compose cases values $&run_ua $&high_ua $&low_ua
-let idle = max(cases)
+let idle = vecmax(cases)
 echo "clock_running_ua = $&run_ua"
 echo "clock_high_ua = $&high_ua"
 echo "clock_low_ua = $&low_ua"

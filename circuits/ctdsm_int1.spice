@@ -68,7 +68,9 @@ xavg_p fol_p cms vss sky130_fd_pr__res_high_po_0p35 l=800 ; 800 kOhm, 0.3 uA at 
 xavg_n fol_n cms vss sky130_fd_pr__res_high_po_0p35 l=800
 
 * error pair into the common-mode sink diode
-xerr_s vdd cms err_t vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The native sense device conducts at zero gate drive, so its drain is switched off in power-down.
+xerr_s err_d cms err_t vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xerr_sw err_d pwr_onb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1.3 uA leak at ss_hot without it
 xerr_r cmfb_out fol_r err_t vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xerr_t err_t ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=13.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.5 uA
 xerr_src cmfb_out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 nf=2 l=2 ad=0.72 as=1.45 pd=5.58 ps=11.16 ; 2.3 uA, 1.6 uA to the diode

@@ -60,6 +60,12 @@ First integrator common-mode range
    0.8 to 2.3 uA) is smaller than the spread of the folding sources against the tails and sinks. This is
    open and is taken up with the corners.
 
+Power-down leakage of the native error pair
+   At ss_hot the first integrator drew 1.41 uA in power-down, almost all of it through the native
+   sense device of its common-mode error pair. Its gate and source were clamped to ground, but a native
+   device conducts at zero gate drive, and the current went on through the tail clamp. A PMOS switch off
+   in power-down now sits in its drain, and the integrator draws 0.11 uA there.
+
 Summer
 ------
 
