@@ -66,6 +66,22 @@ Power-down leakage of the native error pair
    device conducts at zero gate drive, and the current went on through the tail clamp. A PMOS switch off
    in power-down now sits in its drain, and the integrator draws 0.11 uA there.
 
+Second integrator common-mode range
+   With an NMOS diode load on the error pair, the second integrator's common-mode loop held x2 within
+   30 mV of vcm at the four locked corners, but at ff, 1.98 V, 105 C the natives' sources rose above
+   the diode and x2 settled 272 mV high. The error pair now has PMOS diode loads, a 1:1 mirror of the
+   sensing side feeds the cfb diode, and a 0.8 uA sink keeps the diode conducting. Every mirror from
+   ``ib`` is built from the same 1 um by 2 um unit, so the folding sources track the tails.
+
+Second integrator reset switches
+   Regular switches barely conduct near vcm at ss_cold and 1.62 V, and x2 kept 272 mV through reset
+   with 0.4 V on x1. Low-threshold switches bring it to 34 mV.
+
+Second integrator power-down
+   The followers and the native error pair drew 28 to 40 uA in power-down, because vcm rises to vref
+   there and a native conducts at zero gate drive. They now run from a rail that a PMOS switch
+   disconnects in power-down.
+
 Summer
 ------
 
@@ -88,3 +104,8 @@ Co-simulation and rejected time steps
    ``d_cosim`` can't take back a time step. When ngspice rejects a step just after the sequencer has
    advanced (at the power-up of every block, 1.19 us into the run), Icarus stops with a time reversal.
    This was seen in every mismatch sample of the modulator bench, and not at tt.
+
+Comparisons in ngspice control blocks
+   Inside ``.control``, ``>`` and ``<`` redirect output to a file, so an expression such as
+   ``let got = q_at > half`` wrote a file and every comparator decision read as wrong. Use ``gt``,
+   ``lt`` and ``ne``.
