@@ -35,4 +35,21 @@ cw_rstb int_rstb vss 20f
 cw_q q vss 5f
 cw_qb qb vss 5f
 
+* wire estimates: loop nodes and references between blocks
+cw_x1p x1p vss 20f
+cw_x1n x1n vss 20f
+cw_x2p x2p vss 15f
+cw_x2n x2n vss 15f
+cw_vsp vsp vss 5f
+cw_vsn vsn vss 5f
+cw_vcm vcm vss 30f
+cw_vthr vthr vss 10f
+cw_vdump vdump vss 20f
+cw_ib_int1 ib_int1 vss 10f
+cw_ib_int2 ib_int2 vss 10f
+cw_ib_gres ib_gres vss 10f
+cw_ib_sum ib_sum vss 10f
+cw_ib_dac ib_dac vss 10f
+cw_ib_ramp ib_ramp vss 10f
+
 .ends ctdsm

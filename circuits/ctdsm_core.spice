@@ -11,4 +11,12 @@ xdac vdd vss x1p x1n vdump ib_dac up upb dn dnb dump dumpb int_rst int_rstb pwr_
 * pulse timing
 xpulse vdd vss clk q qb ib_ramp vthr pwr_on pwr_onb up upb dn dnb dump dumpb ctdsm_pulse
 
+* wire estimates: steering drives from the pulse generator to the DAC
+cw_up up vss 6f
+cw_upb upb vss 6f
+cw_dn dn vss 6f
+cw_dnb dnb vss 6f
+cw_dump dump vss 6f
+cw_dumpb dumpb vss 6f
+
 .ends ctdsm_core
