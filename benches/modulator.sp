@@ -5,7 +5,9 @@
 
 * sequencer co-simulation models
 .model seq_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/ctdsm_seq.vvp"] delay=10p
+* Outputs change 1 ns after the clock edge. With 10 ps, a step that ngspice cut back just after a
+* sequencer output fell before the co-simulator's time, and Icarus stopped with a time reversal.
+.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/ctdsm_seq.vvp"] delay=1n
 .model seq_dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 
 * modulator supply, and a separate one for the bench drivers

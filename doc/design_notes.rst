@@ -101,9 +101,11 @@ Loop breaks need the outer cells
    from the outer cells, which gives the first integrator's DC gain as well.
 
 Co-simulation and rejected time steps
-   ``d_cosim`` can't take back a time step. When ngspice rejects a step just after the sequencer has
-   advanced (at the power-up of every block, 1.19 us into the run), Icarus stops with a time reversal.
-   This was seen in every mismatch sample of the modulator bench, and not at tt.
+   ``d_cosim`` can't take back a time step. With 10 ps of output delay, ngspice sometimes cut a step
+   back just after a sequencer output (pwr_on, int_rst or valid) to a time before the co-simulator's
+   own, and Icarus stopped with a time reversal. This was seen at ss_cold, ss_hot, ff_cold and in a
+   mismatch sample, never at tt. The co-simulation model now has 1 ns of output delay, and short runs of
+   the failing cases at ss_cold, ff_cold and the mismatch sample pass those edges.
 
 Comparisons in ngspice control blocks
    Inside ``.control``, ``>`` and ``<`` redirect output to a file, so an expression such as
