@@ -35,14 +35,14 @@ is synthesisable SystemVerilog mapped to sky130_fd_sc_hd cells.
 ## Results
 
 Every figure below is from the schematic, because no block has been drawn yet. The bench figures come
-from `make check` (signoff run, report in `build/signoff/ctdsm/report.json`), run before the
-co-simulation model of the sequencer got its 1 ns output delay, which moves enable-to-valid by 1 ns.
-The SQNR comes from the loop model.
+from the CI run of `make check` in a fresh clone (signoff run, report in
+`build/signoff/ctdsm/report.json`), and the SQNR comes from the loop model.
 
 | Figure | Limit | Value | Corner | Run |
 |---|---|---|---|---|
 | Ones-density, +0.3 V DC input | 0.73 to 0.77 | 0.746 | tt | modulator |
-| Enable to valid | at most 3.0 us | 2.19 us | tt | modulator |
+| Ones-density at the other corners | 0.70 to 0.80 | 0.734 (ss_cold), 0.707 (ss_hot), 0.793 (ff_cold) | | modulator |
+| Enable to valid | at most 3.0 us | 2.20 us (2.20 us at every corner) | tt | modulator |
 | Supply current, converting, without the sequencer | at most 450 uA | 333 uA | tt | modulator |
 | Sequencer current, gates at transistor level, converting | budget 10 uA | 3.43 uA | tt | seq_current |
 | Power-down current at 105 C, worst clock state | at most 2.0 uA | 1.27 uA (0.89 at ss, 2.58 at ff) | tt | powerdown |
@@ -62,8 +62,8 @@ The SQNR comes from the loop model.
 | Comparator clock to output | at most 4 ns | 0.65 ns (worst 1.25 ns, ss_cold) | tt | comp_delay |
 | Model SQNR at -6 dBFS, 0.75 / 1.0 / 1.36 times Gm2/C2 | | 68.2 / 72.9 / 70.6 dB | | `make loop`, model |
 
-The ones-density at the other corners and under mismatch has not been confirmed yet, and the power-down
-current at ff and 105 C is over its limit. `signoff/pending` gives each open row with its best figure.
+Under mismatch the ones-density leaves its limits (0.641 to 0.961 over eight samples at tt), and the
+power-down current at ff and 105 C is over its limit. `signoff/pending` gives each open row with its best figure.
 
 The block currents below come from development runs of each block alone at tt with ideal bias currents,
 so they don't add up to the modulator's supply current.
@@ -94,8 +94,8 @@ reason.
 
 One full modulator run at tt (28.8 us of transient) takes 21 min 48 s of CPU time when it runs
 alone, and about 32 min when eight runs share the machine's eight cores. `make check` took 64.5 min of
-wall time on this machine (450 min of CPU time), and the CI run takes about as long, because it calls
-`make check` after installing its Python packages.
+wall time on this machine (450 min of CPU time). The CI run took 75 min, while three other
+modulator runs shared the machine for its first 20 minutes.
 
 ## Design documents
 
