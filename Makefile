@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 export TMPDIR ?= /tmp
 
-.PHONY: all build sim check test signoff pending loop clean
+.PHONY: all build sim check test signoff pending loop crossings clean
 
 all: build
 
@@ -30,6 +30,18 @@ build/seq/ctdsm_seq_gates.spice: build/seq/ctdsm_seq_gates.json scripts/gates_to
 
 loop:
 	$(PYTHON) model/loop.py
+
+# Run each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSING_BENCHES := startup comp_delay dac_charge gm1_hd3 loops gain
+CROSSING_CORNERS := ss_cold_low ff_hot_low ss_lowrc_cold ss_lowrc_hot ff_highrc_cold ff_highrc_hot
+crossings: build
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  echo "== signoff sim crossings/ctdsm_crossings.toml $$bench --corner $$corner --samples 0"; \
+	  signoff sim crossings/ctdsm_crossings.toml $$bench --corner $$corner --samples 0 \
+	    --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1 || true; \
+	  grep -E "^$$bench |^row " build/crossings/$$bench.$$corner.log; \
+	done; done
 
 # Run the whole modulator at the typical corner
 sim: build

@@ -2,53 +2,30 @@
 .include circuits/ctdsm_core.spice
 .include circuits/ctdsm.spice
 .include benches/ctdsm_seq_cosim.spice
+.param period=97.66n
+.include benches/modulator_setup.spice
 
-* sequencer co-simulation models
-.model seq_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-* Outputs change 1 ns after the clock edge. With 10 ps, a step that ngspice cut back just after a
-* sequencer output fell before the co-simulator's time, and Icarus stopped with a time reversal.
-.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/ctdsm_seq.vvp"] delay=1n
-.model seq_dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
-
-* modulator supply, and a separate one for the bench drivers
-vsupply vdd 0 {vdd}
-vdriver vdrv 0 {vdd}
-
-* reference from the bandgap
-vref_source vref_s 0 1.2
-rref vref_s vref 1k
-
-* input at +0.3 V differential, 0.9 V common mode, 1 kOhm source
+* input at +0.3 V differential, 0.9 V common mode
 vinp_source inp_s 0 1.05
 vinn_source inn_s 0 0.75
-rinp inp_s vinp 1k
-rinn inn_s vinn 1k
-cinp vinp 0 200f
-cinn vinn 0 200f
 
-* oscillator clock through a kit buffer
-vclk_source clk_s 0 pulse(0 {vdd} 20n 300p 300p 48.53n 97.66n)
-xclk clk_s 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_4
+* Save only what the measurement reads, because every node of a 28.8 us run costs memory and time.
+.save v(clk) v(en) v(dout) v(valid) i(vsupply) v(xdut.x1p) v(xdut.x1n) v(xdut.vdump)
++ v(xdut.xcore.up) v(xdut.xcore.dn)
 
-* enable at 1 us
-ven_source en_s 0 pwl(0 0 1u 0 1.0003u {vdd})
-xen en_s 0 0 vdrv vdrv en sky130_fd_sc_hd__buf_2
-
-* modulator and its output load
-xdut vdd 0 vinp vinn vref clk en dout valid ovr ctdsm
-cdout dout 0 50f
-
-.save v(clk) v(en) v(dout) v(valid) i(vsupply) v(xdut.x1p) v(xdut.x1n)
-.tran 1n 28.8u
+* The largest step that loses no DAC pulse at any corner or sample, see the design notes.
+* KLU takes a fifth less time than the default solver on this circuit.
+.option klu
+.tran 0.5n 28.8u 0 0.5n
 
 .control
+* Restore trtol, which the XSPICE devices cut to 1 for the whole deck.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 set numdgt=9
-rusage cputime
 run
-rusage cputime
-let x1 = v(xdut.x1p) - v(xdut.x1n)
-wrdata modulator.txt v(clk) v(en) v(dout) v(valid) i(vsupply) x1
+rusage time
+wrdata modulator.txt v(clk) v(en) v(dout) v(valid) i(vsupply) v(xdut.x1p) v(xdut.x1n) v(xdut.vdump) v(xdut.xcore.up) v(xdut.xcore.dn)
 .endc
 .end

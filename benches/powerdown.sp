@@ -29,10 +29,12 @@ xrun vdd_run 0 vinp vinn vref clk_run en dout_run valid_run ovr_run ctdsm
 xhold_high vdd_high 0 vinp vinn vref clk_high en dout_high valid_high ovr_high ctdsm
 xhold_low vdd_low 0 vinp vinn vref clk_low en dout_low valid_low ovr_low ctdsm
 
+.save i(vsupply_run) i(vsupply_high) i(vsupply_low)
 .tran 1n 2.5u
 
 .control
 run
+rusage time
 meas tran i_run avg i(vsupply_run) from=1.5u to=2.5u
 meas tran i_high avg i(vsupply_high) from=1.5u to=2.5u
 meas tran i_low avg i(vsupply_low) from=1.5u to=2.5u

@@ -70,9 +70,11 @@ xcmfb_off cmfb pwr_on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 
 xcc_p vsp cmfb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 ; 40 fF, 74 degrees at tt, 73 at ff_cold
 xcc_n vsn cmfb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
-* hold the outputs low in power-down
-xout_offp vsp pwr_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xout_offn vsn pwr_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* hold the outputs high in power-down
+* With the outputs at vdd, the off lvt loads and sources see no drain voltage. Held low, they leaked
+* 0.15 uA at ff and 105 C.
+xout_offp vsp pwr_on vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xout_offn vsn pwr_on vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends ctdsm_sum_core
 
 * degenerated transconductor unit

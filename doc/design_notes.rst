@@ -92,6 +92,18 @@ Common-mode loop margin
    about 40 fF from each output to the mirror gate give 74.5 degrees at tt, and the closed-loop
    bandwidth stays at 88 MHz.
 
+Comparator power-down leakage
+   The comparator drew 0.69 uA in power-down at ff and 105 C, all of it through its regular-Vt 0.15 um
+   PMOS, which are off with a full vdd across them while the clock is gated. Every PMOS of the
+   comparator is now high-Vt. Its leakage there falls below 1 nA, and clock to q at ss_cold grows from
+   1.25 ns to 1.65 ns against the 4 ns row.
+
+Summer power-down leakage
+   The summer held its outputs low in power-down, which put vdd across its off lvt loads and sources,
+   and it drew 0.15 uA at ff and 105 C. The outputs are now pulled to vdd by high-Vt PMOS switches, so
+   those devices see no drain voltage, and the summer draws below 1 nA. The comparator's tail is off
+   in power-down, so its inputs at vdd draw nothing.
+
 Benches
 -------
 

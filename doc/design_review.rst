@@ -112,3 +112,118 @@ that covers it. A row whose bench is not built yet names the place where it will
      - dout is captured on the falling edge of the gated clock, half a period after it changes, and
        the run counter reads that flop.
      - rtl/ctdsm_seq.sv. The hold check with a minimum input delay of 0 comes with the flow (pending).
+
+The first transistor-level cut was reviewed again, with block simulations, operating points of the
+sign-off's own decks with their mismatch draws, short transients and ``.noise`` runs. The rows below
+are that review and the review of the changed plan that followed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The DAC reference was the 0.6 uA difference of larger currents in a replica of the first
+       transconductor, which gave the charge per pulse a mismatch sigma of 25 to 28 %.
+     - high
+     - I_dac is vref/4 across a res_high_po_1p41 resistor in an amplifier loop, mirrored by
+       strong-inversion devices of at least 100 um² each.
+     - Rows dac_charge_sigma (bench dac_charge, 8 samples) and density_mismatch (bench modulator).
+   * - R14
+     - A 1 ns maximum step lost up to 163 of 256 DAC pulses in one mismatch sample, and no figure
+       counted them.
+     - high
+     - The modulator's measurement counts the pulses of every cycle after valid and fails a run that
+       lost one. The maximum step is chosen by that count.
+     - Row missing_pulses (bench modulator, every corner and sample).
+   * - R15
+     - Native followers and short regular-Vt PMOS leaked 2.58 uA in power-down at ff_cold and 105 C.
+     - high
+     - Series switches on native devices, high-Vt PMOS in the comparator, the summer's outputs held
+       at vdd in power-down.
+     - Row powerdown_current (bench powerdown, clock running, stopped high and stopped low).
+   * - R16
+     - gm1_hd3 fed the first integrator from an ideal 10 uA source; on the real bias HD3 was
+       -58.5 dBc at ff_cold.
+     - high
+     - The bench takes its bias from ctdsm_bias, and the tail is derived from vref across res_high_po.
+     - Row gm1_hd3 at every corner, and its own row with 8 mismatch samples.
+   * - R17
+     - valid rose while x1's common mode, the DAC's filtered lines and vdump were still moving.
+     - high
+     - Large bias gates are driven during reset, and each bypass conducts at its node's voltage.
+     - Rows x1_cm_at_valid, vdump_at_valid, dac_source_at_valid and dac_sink_at_valid (bench modulator),
+       and the wakeup_short rows at 0.9 Ts and ss_cold.
+   * - R18
+     - dac_charge fed the pulse generator and DAC from ideal references, so the extracted row could not
+       see the core's most sensitive node (vthr).
+     - high
+     - dac_charge runs ctdsm_core fed by ctdsm_bias; the layout keeps clk and the pulse drives away
+       from vthr and the ramp node.
+     - Row dac_charge_shift; the planted layout fault.
+   * - R19
+     - At the crossings the poly width follows the transistor corner and widens td2 to +18 % and -17 %.
+     - medium
+     - Every resistor that sets a gain ratio is 1.41 um wide.
+     - The crossing runs (doc/crossings.rst, outside CI).
+   * - R20
+     - The first integrator's common-mode loop ran out of range at ff_cold under mismatch and at the
+       crossings.
+     - medium
+     - Folding sources biased from the tail's own unit, with a correction range of about ±30 %.
+     - x1_cm_v of the modulator bench, the loops bench and the crossing runs.
+   * - R21
+     - CI took 33 to 60 minutes, most of it in the modulator runs.
+     - medium
+     - ``set xtrtol=7``, the largest step that loses no pulse, only the measured nodes saved.
+     - cpu_minutes of every run of modulator length, and the CI wall time in the README.
+   * - R22
+     - Three of the four planted faults were neither built nor listed.
+     - low
+     - Each fault comes with the part that it tests and is listed until then.
+     - signoff/pending and the faults check.
+   * - R23
+     - Larger tails alone do not give the HD3 margin, because a PTAT tail is smallest where the
+       signal current is largest.
+     - high
+     - The tail follows vref over res_high_po, sized for -63 dBc at ff_cold at -3 sigma.
+     - Row gm1_hd3 and its mismatch row.
+   * - R24
+     - A step that merely passes hides a short self-timed clear in the pulse latch.
+     - high
+     - The clear lasts at least 1 ns at ff_cold. The step is chosen by the pulse count and a run at half
+       the step changes nothing.
+     - Row missing_pulses, and the narrowest internal pulse printed by dac_charge.
+   * - R25
+     - Twenty runs of modulator length would take CI beyond 30 minutes.
+     - high
+     - Each run within about 8 CPU minutes, the sequencer's gates in a short second circuit, overload
+       rows at tt and ff_cold only.
+     - cpu_minutes of every run of modulator length.
+   * - R26
+     - The sequencer alone can take the 1.0 uA power-down budget at ff and 105 C.
+     - medium
+     - Budget 0.6 uA for the sequencer and 0.4 uA for the analog blocks.
+     - Row powerdown_current with the gates at transistor level.
+   * - R27
+     - The density budget does not close when its terms add linearly.
+     - medium
+     - Centre the gain on the extracted core at each corner, add random terms as a root sum of
+       squares, and choose the delay resistor by a gain bench over temperature.
+     - Density rows on the extracted core; the crossing runs.
+   * - R28
+     - The first integrator's in-band noise was about 240 uVrms, mostly flicker of the split tails,
+       against 35 uVrms.
+     - high
+     - Current sources sized for flicker.
+     - The int1 .noise bench and its row.
+   * - R29
+     - The DAC's bias-line filter passed its own resistors' noise, about 130 uVrms at the input against
+       20 uVrms.
+     - high
+     - A filter pole well below the band, bypassed in reset, and mirror devices sized for flicker.
+     - The DAC .noise bench and its row.

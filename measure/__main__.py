@@ -5,27 +5,121 @@ import os
 import sys
 from pathlib import Path
 
-from measure import waveform
+import numpy as np
+
+from measure import sequencer, waveform
 from measure.waveform import MeasureError
 
 
-def modulator(folder, vdd):
-    """Ones-density, enable to valid, supply current and mean x1 of the modulator deck."""
-    names = ["time", "v(clk)", "v(en)", "v(dout)", "v(valid)", "i(vsupply)", "x1"]
-    table = waveform.read_table(folder / "modulator.txt", names)
-    time = table["time"]
-    print("measuring modulator waveforms", file=sys.stderr)
+MODULATOR_COLUMNS = ["time", "v(clk)", "v(en)", "v(dout)", "v(valid)", "i(vsupply)", "v(xdut.x1p)", "v(xdut.x1n)",
+                     "v(xdut.vdump)", "v(xdut.xcore.up)", "v(xdut.xcore.dn)"]
 
-    density, start, stop = waveform.ones_density(time, table["v(clk)"], table["v(dout)"], table["v(valid)"], vdd)
+
+def modulator_figures(table, vdd, cycles=256, compared=8):
+    """Ones-density, DAC pulses, wake-up and state at valid, printed; returns the window, valid and lost pulses."""
+    time = table["time"]
+
+    # density and pulses over the window after valid
     enable = waveform.first_crossing(time, table["v(en)"], vdd / 2)
     valid = waveform.first_crossing(time, table["v(valid)"], vdd / 2, after=enable)
-    supply = -waveform.mean_between(time, table["i(vsupply)"], start, stop)
-    x1_mean = waveform.mean_between(time, table["x1"], start, stop)
-
-    print(f"ones_density = {density:.6f}")
+    edges = waveform.cycle_edges(time, table["v(clk)"], vdd, valid, cycles)
+    bits = waveform.read_bits(time, table["v(clk)"], table["v(dout)"], edges, vdd)
+    missing, widths = waveform.pulse_check(time, edges, bits, table["v(xdut.xcore.up)"], table["v(xdut.xcore.dn)"], vdd)
+    start, stop = float(edges[0]), float(edges[-1])
+    print(f"ones_density = {np.mean(bits):.6f}")
+    print(f"missing_pulses = {missing}")
     print(f"enable_to_valid_us = {(valid - enable) * 1e6:.4f}")
-    print(f"supply_ua = {supply * 1e6:.3f}")
-    print(f"x1_mean_mv = {x1_mean * 1e3:.4f}")
+    if len(widths):
+        print(f"pulse_width_min_ns = {widths.min() * 1e9:.4f}")
+        print(f"pulse_width_max_ns = {widths.max() * 1e9:.4f}")
+
+    # state at valid against the end of the run
+    x1_cm = (table["v(xdut.x1p)"] + table["v(xdut.x1n)"]) / 2
+    first, last = (edges[0], edges[compared]), (edges[-1 - compared], edges[-1])
+    opening, closing = (edges[0], edges[2]), (edges[-3], edges[-1])
+    cm_shift = waveform.mean_between(time, x1_cm, *opening) - waveform.mean_between(time, x1_cm, *closing)
+    dump_shift = (waveform.mean_between(time, table["v(xdut.vdump)"], *opening)
+                  - waveform.mean_between(time, table["v(xdut.vdump)"], *closing))
+    charges = [waveform.dac_charges(time, table["v(xdut.x1p)"], table["v(xdut.x1n)"], table["v(xdut.xcore.up)"],
+                                    table["v(xdut.xcore.dn)"], vdd, *window) for window in (first, last)]
+    source_shift = 100 * (np.mean(charges[0][0]) / np.mean(charges[1][0]) - 1)
+    sink_shift = 100 * (np.mean(charges[0][1]) / np.mean(charges[1][1]) - 1)
+    print(f"x1_cm_at_valid_mv = {abs(cm_shift) * 1e3:.3f}")
+    print(f"vdump_at_valid_mv = {abs(dump_shift) * 1e3:.3f}")
+    print(f"dac_source_at_valid_pct = {abs(source_shift):.3f}")
+    print(f"dac_sink_at_valid_pct = {abs(sink_shift):.3f}")
+    print(f"x1_cm_v = {waveform.mean_between(time, x1_cm, start, stop):.4f}")
+    return start, stop, valid, missing
+
+
+def modulator(folder, vdd, cycles=256):
+    """Figures of the modulator deck, with the supply current of the sequencer's gates added."""
+    table = waveform.read_table(folder / "modulator.txt", MODULATOR_COLUMNS)
+    print("measuring modulator waveforms", file=sys.stderr)
+    start, stop, valid, missing = modulator_figures(table, vdd, cycles)
+
+    # supply of the analog blocks, then the sequencer's gates in their own short circuit
+    time = table["time"]
+    analog = -waveform.mean_between(time, table["i(vsupply)"], start, stop)
+    gates = sequencer.sequencer_current(folder, table, vdd, valid, valid + 1.5e-6)
+    print(f"analog_supply_ua = {analog * 1e6:.3f}")
+    print(f"seq_supply_ua = {gates * 1e6:.3f}")
+    print(f"supply_ua = {(analog + gates) * 1e6:.3f}")
+    print(f"cpu_minutes = {waveform.analysis_seconds(folder / 'run.log') / 60:.2f}")
+    if missing:
+        raise MeasureError(f"{missing} of {cycles} cycles lost their DAC pulse or carried the wrong one")
+
+
+def wakeup_short(folder, vdd, cycles=64):
+    """Wake-up, state at valid and a short density window of the modulator at a short clock period."""
+    table = waveform.read_table(folder / "modulator.txt", MODULATOR_COLUMNS)
+    print("measuring wake-up waveforms", file=sys.stderr)
+    missing = modulator_figures(table, vdd, cycles)[3]
+    print(f"cpu_minutes = {waveform.analysis_seconds(folder / 'run.log') / 60:.2f}")
+    if missing:
+        raise MeasureError(f"{missing} of {cycles} cycles lost their DAC pulse or carried the wrong one")
+
+
+OVERLOAD_COLUMNS = ["time", "v(clk)", "v(en)", "v(dout)", "v(valid)", "v(ovr)", "v(vinp)", "v(vinn)",
+                    "v(xdut.xcore.up)", "v(xdut.xcore.dn)"]
+
+
+def overload_figures(table, vdd, cycles=128, full_scale=0.6):
+    """Overload detection and recovery: ovr must rise while the input is beyond full scale, and valid
+    must return after it; the density is then counted over the cycles after the last rise of valid."""
+    time = table["time"]
+    differential = table["v(vinp)"] - table["v(vinn)"]
+    beyond = waveform.crossings(time, differential, 1.02 * full_scale)
+    back = waveform.crossings(time, differential, 1.02 * full_scale, rising=False)
+    if len(beyond) != 1 or len(back) != 1 or back[0] < beyond[0]:
+        raise MeasureError("the input must go beyond full scale once and come back once")
+    overload = waveform.first_crossing(time, table["v(ovr)"], vdd / 2)
+    if not beyond[0] < overload < back[0]:
+        raise MeasureError("ovr did not rise while the input was beyond full scale")
+    returns = waveform.crossings(time, table["v(valid)"], vdd / 2)
+    returns = returns[returns > overload]
+    if len(returns) == 0:
+        raise MeasureError("valid did not return after the overload")
+    if len(waveform.crossings(time, table["v(ovr)"], vdd / 2, rising=False)):
+        raise MeasureError("ovr fell while en was high")
+    edges = waveform.cycle_edges(time, table["v(clk)"], vdd, returns[-1], cycles)
+    bits = waveform.read_bits(time, table["v(clk)"], table["v(dout)"], edges, vdd)
+    missing, _ = waveform.pulse_check(time, edges, bits, table["v(xdut.xcore.up)"], table["v(xdut.xcore.dn)"], vdd)
+    print(f"ovr_delay_us = {(overload - beyond[0]) * 1e6:.4f}")
+    print(f"valid_return_us = {(returns[-1] - back[0]) * 1e6:.4f}")
+    print(f"overload_density = {np.mean(bits):.6f}")
+    print(f"overload_missing_pulses = {missing}")
+    return missing
+
+
+def overload(folder, vdd):
+    """Figures of the overload deck."""
+    table = waveform.read_table(folder / "overload.txt", OVERLOAD_COLUMNS)
+    print("measuring overload waveforms", file=sys.stderr)
+    missing = overload_figures(table, vdd)
+    print(f"cpu_minutes = {waveform.analysis_seconds(folder / 'run.log') / 60:.2f}")
+    if missing:
+        raise MeasureError(f"{missing} cycles after the recovery lost their DAC pulse or carried the wrong one")
 
 
 def gm1_hd3(folder, vdd):
@@ -36,7 +130,7 @@ def gm1_hd3(folder, vdd):
     print(f"hd2_dbc = {waveform.harmonic_dbc(table['time'], table['iout'], 2):.2f}")
 
 
-BENCHES = {"modulator": modulator, "gm1_hd3": gm1_hd3}
+BENCHES = {"modulator": modulator, "wakeup_short": wakeup_short, "overload": overload, "gm1_hd3": gm1_hd3}
 
 
 def main(argv=None):

@@ -111,3 +111,97 @@ def harmonic_dbc(time, value, order=3):
     if max(neighbours) > 1e-3 * spectrum[fundamental]:
         raise MeasureError("the record is not a whole number of periods")
     return float(20 * np.log10(max(spectrum[order * fundamental], 1e-30) / spectrum[fundamental]))
+
+
+def cycle_edges(time, clock, vdd, after, cycles):
+    """The first cycles + 1 rising clock edges after a given time."""
+    edges = crossings(time, clock, vdd / 2)
+    edges = edges[edges > after]
+    if len(edges) < cycles + 1:
+        raise MeasureError(f"only {len(edges)} clock edges after {after:g} s, {cycles + 1} needed")
+    return edges[: cycles + 1]
+
+
+def pulses(time, drive, vdd):
+    """Start and end times of every high pulse of a drive."""
+    starts = crossings(time, drive, vdd / 2)
+    ends = crossings(time, drive, vdd / 2, rising=False)
+    if len(ends) and len(starts) and ends[0] < starts[0]:
+        ends = ends[1:]
+    count = min(len(starts), len(ends))
+    return starts[:count], ends[:count]
+
+
+def pulse_check(time, edges, bits, up, dn, vdd):
+    """Cycles whose DAC pulses do not match their bit, and the width of every pulse.
+
+    A cycle must carry exactly one pulse, on up when its bit is 1 and on dn when it is 0.
+    """
+    up_starts, up_ends = pulses(time, up, vdd)
+    dn_starts, dn_ends = pulses(time, dn, vdd)
+    if len(bits) != len(edges) - 1:
+        raise MeasureError("one bit a cycle is needed")
+    missing = 0
+    for index, bit in enumerate(bits):
+        begin, end = edges[index], edges[index + 1]
+        ups = np.count_nonzero((up_starts >= begin) & (up_starts < end))
+        dns = np.count_nonzero((dn_starts >= begin) & (dn_starts < end))
+        if (ups, dns) != ((1, 0) if bit else (0, 1)):
+            missing += 1
+    inside = lambda starts: (starts >= edges[0]) & (starts < edges[-1])
+    widths = np.concatenate(((up_ends - up_starts)[inside(up_starts)], (dn_ends - dn_starts)[inside(dn_starts)]))
+    return missing, widths
+
+
+def read_bits(time, clock, bits, edges, vdd, settle=0.5):
+    """The bit of each cycle, read a fraction of a period after its rising edge."""
+    period = np.diff(edges)
+    levels = sample(time, bits, edges[:-1] + settle * period)
+    if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
+        raise MeasureError("a bit is between the logic levels when it is read")
+    return levels > vdd / 2
+
+
+def step_across(time, value, start, end, guard=1e-9, span=5e-9, points=51):
+    """Step of a node across a pulse: straight lines fitted before and after, compared at mid-pulse.
+
+    The lines carry away what the node does outside the pulse, so only the pulse's own charge remains.
+    """
+    middle = (start + end) / 2
+    levels = []
+    for left, right in ((start - guard - span, start - guard), (end + guard, end + guard + span)):
+        grid = np.linspace(left, right, points)
+        slope, offset = np.polyfit(grid - middle, sample(time, value, grid), 1)
+        levels.append(offset)
+    return float(levels[1] - levels[0])
+
+
+def dac_charges(time, x1p, x1n, up, dn, vdd, begin, end):
+    """Source and sink charge of each pulse that starts between two times, as steps of x1 in volts.
+
+    The source feeds x1n during an up pulse and x1p during a dn pulse, and the sink draws from the other side.
+    """
+    source, sink = [], []
+    for drive, fed, drained in ((up, x1n, x1p), (dn, x1p, x1n)):
+        starts, ends = pulses(time, drive, vdd)
+        for start, stop in zip(starts, ends):
+            if begin <= start < end:
+                source.append(step_across(time, fed, start, stop))
+                sink.append(-step_across(time, drained, start, stop))
+    if not source:
+        raise MeasureError("no DAC pulse in the window")
+    return np.array(source), np.array(sink)
+
+
+def analysis_seconds(log_path):
+    """CPU time of the analyses that ngspice reports with 'rusage time'."""
+    path = Path(log_path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    found = [line for line in path.read_text(errors="replace").splitlines() if "Total analysis time" in line]
+    if not found:
+        raise MeasureError(f"{path}: no 'Total analysis time' line")
+    try:
+        return float(found[-1].split("=")[1].split()[0])
+    except (IndexError, ValueError):
+        raise MeasureError(f"{path}: unreadable line '{found[-1]}'") from None

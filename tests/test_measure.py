@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import waveform
-from measure.__main__ import main
+from measure.__main__ import main, modulator_figures, overload_figures
 from measure.waveform import MeasureError
 
 VDD = 1.8
@@ -92,21 +92,55 @@ def test_read_table_errors(tmp_path):
         waveform.read_table(short, ["time", "v(b)"])
 
 
-def test_modulator_figures(tmp_path, capsys):
+def test_modulator_figures(capsys):
     bits = np.concatenate((np.ones(30, int), np.tile([1, 1, 1, 0], 70)))
-    time, clock, levels, valid = bitstream(bits, valid_at=29.5 * PERIOD)
+    time, up, dn, edges = drives(bits, steps=400)
+    clock = np.where((time % PERIOD) < PERIOD / 2, VDD, 0.0)
+    index = np.clip(((time - 2e-9) // PERIOD).astype(int), 0, len(bits) - 1)
+    levels = np.where(bits[index] > 0, VDD, 0.0)
+    valid = np.where(time >= 29.5 * PERIOD, VDD, 0.0)
     enable = np.where(time >= 1e-6, VDD, 0.0)
-    supply = np.where(time >= 1e-6, -400e-6, -1e-6)
-    x1 = np.full_like(time, 0.012)
-    write_table(tmp_path / "modulator.txt", {
-        "time": time, "v(clk)": clock, "v(en)": enable, "v(dout)": levels,
-        "v(valid)": valid, "i(vsupply)": supply, "x1": x1})
-    assert main(["modulator", "--folder", str(tmp_path), "--vdd", "1.8"]) == 0
+
+    # the source starts 2 % strong, the sink 1 % weak, x1 common mode 30 mV high, vdump 10 mV low
+    settle = np.exp(-(time - 30 * PERIOD) / 2e-6)
+    x1p = np.full_like(time, 0.9)
+    x1n = np.full_like(time, 0.9)
+    for cycle, bit in enumerate(bits):
+        after = time >= cycle * PERIOD + 42e-9
+        scale = np.exp(-(cycle * PERIOD - 30 * PERIOD) / 2e-6) if cycle >= 30 else 1.0
+        source, sink = 0.1 * (1 + 0.02 * scale), 0.1 * (1 - 0.01 * scale)
+        fed, drained = (x1n, x1p) if bit else (x1p, x1n)
+        fed += np.where(after, source, 0.0)
+        drained -= np.where(after, sink, 0.0)
+    offset = np.where(time > 30 * PERIOD, 0.03 * settle, 0.0)
+    x1p += offset
+    x1n += offset
+    table = {"time": time, "v(clk)": clock, "v(en)": enable, "v(dout)": levels, "v(valid)": valid,
+             "i(vsupply)": np.full_like(time, -400e-6), "v(xdut.x1p)": x1p, "v(xdut.x1n)": x1n,
+             "v(xdut.vdump)": 0.9 - np.where(time > 30 * PERIOD, 0.01 * settle, 0.0),
+             "v(xdut.xcore.up)": up, "v(xdut.xcore.dn)": dn}
+    start, stop, valid_time, missing = modulator_figures(table, VDD, cycles=200)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["ones_density"]) == pytest.approx(0.75)
+    assert missing == 0 and printed["missing_pulses"] == "0"
     assert float(printed["enable_to_valid_us"]) == pytest.approx(29.5 * 0.1 - 1.0, abs=1e-3)
-    assert float(printed["supply_ua"]) == pytest.approx(400.0, rel=1e-6)
-    assert float(printed["x1_mean_mv"]) == pytest.approx(12.0)
+    assert float(printed["pulse_width_min_ns"]) == pytest.approx(34.0, abs=0.3)
+    assert float(printed["vdump_at_valid_mv"]) == pytest.approx(10 * 0.95, rel=0.05)
+    opening = np.exp(-np.arange(8) * PERIOD / 2e-6).mean()
+    assert float(printed["dac_source_at_valid_pct"]) == pytest.approx(2 * opening, rel=0.03)
+    assert float(printed["dac_sink_at_valid_pct"]) == pytest.approx(1 * opening, rel=0.03)
+
+    # with equal source and sink the common mode shows alone
+    table["v(xdut.x1p)"] = 0.9 + offset + np.cumsum(np.where(np.diff(up, prepend=0) < 0, 0.1, 0.0))
+    table["v(xdut.x1n)"] = 0.9 + offset - np.cumsum(np.where(np.diff(up, prepend=0) < 0, 0.1, 0.0))
+    modulator_figures(table, VDD, cycles=200)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["x1_cm_at_valid_mv"]) == pytest.approx(30 * np.exp(-PERIOD / 2e-6), rel=0.03)
+    assert start == pytest.approx(30 * PERIOD, abs=1e-9)
+
+    # a lost pulse is counted
+    table["v(xdut.xcore.up)"] = np.where((time > 100 * PERIOD) & (time < 101 * PERIOD), 0.0, up)
+    assert modulator_figures(table, VDD, cycles=200)[3] == 1
 
 
 def test_modulator_without_data_fails(tmp_path):
@@ -148,3 +182,118 @@ def test_gm1_hd3_figures(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["hd3_dbc"]) == pytest.approx(-65.0, abs=0.05)
     assert main(["gm1_hd3", "--folder", str(tmp_path / "none"), "--vdd", "1.8"]) == 1
+
+
+def drives(bits, period=PERIOD, steps=200, start=8e-9, width=34e-9):
+    """Up and dn drives of delayed return-to-zero pulses, one a cycle with the bit's sign."""
+    time = np.arange(len(bits) * steps + 1) * period / steps
+    cycle = np.clip((time // period).astype(int), 0, len(bits) - 1)
+    phase = time - cycle * period
+    inside = (phase >= start) & (phase < start + width)
+    up = np.where(inside & (np.asarray(bits)[cycle] > 0), VDD, 0.0)
+    dn = np.where(inside & (np.asarray(bits)[cycle] == 0), VDD, 0.0)
+    edges = np.arange(len(bits) + 1) * period
+    return time, up, dn, edges
+
+
+def test_pulse_check_counts_lost_and_wrong_pulses():
+    bits = np.array([1, 1, 1, 0] * 10)
+    time, up, dn, edges = drives(bits)
+    missing, widths = waveform.pulse_check(time, edges, bits, up, dn, VDD)
+    assert missing == 0
+    assert widths == pytest.approx(np.full(40, 34e-9), abs=0.6e-9)
+
+    # lose the pulse of cycle 5, swap the sign of cycle 9
+    lost = up.copy()
+    lost[(time >= 5 * PERIOD) & (time < 6 * PERIOD)] = 0.0
+    swapped_dn = dn.copy()
+    swapped_dn[(time >= 9 * PERIOD + 8e-9) & (time < 9 * PERIOD + 42e-9)] = VDD
+    lost[(time >= 9 * PERIOD) & (time < 10 * PERIOD)] = 0.0
+    assert waveform.pulse_check(time, edges, bits, lost, swapped_dn, VDD)[0] == 2
+
+    # up and dn exchanged fail every cycle
+    assert waveform.pulse_check(time, edges, bits, dn, up, VDD)[0] == 40
+
+
+def test_pulse_check_counts_a_second_pulse():
+    bits = np.array([1, 0] * 8)
+    time, up, dn, edges = drives(bits)
+    extra = up.copy()
+    extra[(time >= 3 * PERIOD + 60e-9) & (time < 3 * PERIOD + 70e-9)] = VDD
+    assert waveform.pulse_check(time, edges, bits, extra, dn, VDD)[0] == 1
+
+
+def test_step_across_a_pulse_on_a_ramp():
+    time = np.linspace(0, 100e-9, 20001)
+    ramp = 0.9 + 2e6 * time
+    stepped = ramp + np.where(time > 42e-9, 0.117, 0.0) + np.clip((time - 8e-9) / 34e-9, 0, 1) * 0.0
+    assert waveform.step_across(time, stepped, 8e-9, 42e-9) == pytest.approx(0.117, abs=1e-6)
+    assert waveform.step_across(time, 1.8 - stepped, 8e-9, 42e-9) == pytest.approx(-0.117, abs=1e-6)
+
+
+def test_dac_charges_keep_source_and_sink_apart():
+    bits = np.array([1, 0, 1, 1, 0, 1])
+    time, up, dn, edges = drives(bits)
+    x1p = np.full_like(time, 0.9)
+    x1n = np.full_like(time, 0.9)
+    for index, bit in enumerate(bits):
+        after = time >= index * PERIOD + 42e-9
+        source, sink = 0.12, 0.10
+        # up: source into x1n, sink from x1p; dn the other way round
+        if bit:
+            x1n = x1n + np.where(after, source, 0.0)
+            x1p = x1p - np.where(after, sink, 0.0)
+        else:
+            x1p = x1p + np.where(after, source, 0.0)
+            x1n = x1n - np.where(after, sink, 0.0)
+    source, sink = waveform.dac_charges(time, x1p, x1n, up, dn, VDD, 0.0, edges[-1])
+    assert len(source) == 6
+    assert source == pytest.approx(np.full(6, 0.12), abs=1e-6)
+    assert sink == pytest.approx(np.full(6, 0.10), abs=1e-6)
+    with pytest.raises(MeasureError):
+        waveform.dac_charges(time, x1p, x1n, up * 0, dn * 0, VDD, 0.0, edges[-1])
+
+
+def test_analysis_seconds(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Doing analysis\nTotal analysis time (seconds) = 231.5\n")
+    assert waveform.analysis_seconds(log) == pytest.approx(231.5)
+    log.write_text("Total analysis time (seconds) = lots\n")
+    with pytest.raises(MeasureError):
+        waveform.analysis_seconds(log)
+    log.write_text("no timing here\n")
+    with pytest.raises(MeasureError):
+        waveform.analysis_seconds(log)
+    with pytest.raises(MeasureError):
+        waveform.analysis_seconds(tmp_path / "absent.log")
+
+
+def overload_table(ovr_at=6.8e-6, valid_back=11.05e-6):
+    bits = np.concatenate((np.ones(110, int), np.tile([1, 1, 1, 0], 40)))
+    time, up, dn, edges = drives(bits, steps=100)
+    clock = np.where((time % PERIOD) < PERIOD / 2, VDD, 0.0)
+    index = np.clip(((time - 2e-9) // PERIOD).astype(int), 0, len(bits) - 1)
+    levels = np.where(bits[index] > 0, VDD, 0.0)
+    beyond = (time > 3.5e-6) & (time < 8e-6)
+    valid = np.where(((time > 3.2e-6) & (time < ovr_at)) | (time > valid_back), VDD, 0.0)
+    return {"time": time, "v(clk)": clock, "v(en)": np.where(time > 1e-6, VDD, 0.0), "v(dout)": levels,
+            "v(valid)": valid, "v(ovr)": np.where(time > ovr_at, VDD, 0.0),
+            "v(vinp)": np.where(beyond, 1.23, 1.05), "v(vinn)": np.where(beyond, 0.57, 0.75),
+            "v(xdut.xcore.up)": up, "v(xdut.xcore.dn)": dn}
+
+
+def test_overload_recovery(capsys):
+    assert overload_figures(overload_table(), VDD) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["ovr_delay_us"]) == pytest.approx(3.3, abs=0.01)
+    assert float(printed["valid_return_us"]) == pytest.approx(3.05, abs=0.01)
+    assert float(printed["overload_density"]) == pytest.approx(0.75)
+
+
+def test_overload_needs_ovr_while_overloaded():
+    with pytest.raises(MeasureError):
+        overload_figures(overload_table(ovr_at=9e-6), VDD)
+    table = overload_table()
+    table["v(valid)"] = np.where((table["time"] > 3.2e-6) & (table["time"] < 6.8e-6), VDD, 0.0)
+    with pytest.raises(MeasureError):
+        overload_figures(table, VDD)

@@ -1,0 +1,29 @@
+* ctdsm wake-up at a short clock period
+.include circuits/ctdsm_core.spice
+.include circuits/ctdsm.spice
+.include benches/ctdsm_seq_cosim.spice
+.param period=87.894n
+.include benches/modulator_setup.spice
+
+* input at +0.3 V differential, 0.9 V common mode
+vinp_source inp_s 0 1.05
+vinn_source inn_s 0 0.75
+
+.save v(clk) v(en) v(dout) v(valid) i(vsupply) v(xdut.x1p) v(xdut.x1n) v(xdut.vdump)
++ v(xdut.xcore.up) v(xdut.xcore.dn)
+
+* KLU takes a fifth less time than the default solver on this circuit.
+.option klu
+.tran 0.5n 9.2u 0 0.5n
+
+.control
+* Restore trtol, which the XSPICE devices cut to 1 for the whole deck.
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+set numdgt=9
+run
+rusage time
+wrdata modulator.txt v(clk) v(en) v(dout) v(valid) i(vsupply) v(xdut.x1p) v(xdut.x1n) v(xdut.vdump) v(xdut.xcore.up) v(xdut.xcore.dn)
+.endc
+.end
