@@ -31,17 +31,20 @@ build/seq/ctdsm_seq_gates.spice: build/seq/ctdsm_seq_gates.json scripts/gates_to
 loop:
 	$(PYTHON) model/loop.py
 
-# Run each block's shortest bench at the crossings of the specification's ranges, outside CI
+# Run each block's shortest bench at the crossings of the specification's ranges, outside CI (make -j6 crossings)
 CROSSING_BENCHES := startup comp_delay dac_charge gm1_hd3 loops gain
 CROSSING_CORNERS := ss_cold_low ff_hot_low ss_lowrc_cold ss_lowrc_hot ff_highrc_cold ff_highrc_hot
-crossings: build
-	@mkdir -p build/crossings
-	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
-	  echo "== signoff sim crossings/ctdsm_crossings.toml $$bench --corner $$corner --samples 0"; \
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
+
+crossings: $(CROSSING_LOGS)
+	$(PYTHON) scripts/crossings_table.py $(CROSSING_LOGS) -o doc/crossings.rst
+
+build/crossings/%.log: build
+	@mkdir -p $(@D)
+	@bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
+	  echo "signoff sim crossings/ctdsm_crossings.toml $$bench --corner $$corner --samples 0"; \
 	  signoff sim crossings/ctdsm_crossings.toml $$bench --corner $$corner --samples 0 \
-	    --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1 || true; \
-	  grep -E "^$$bench |^row " build/crossings/$$bench.$$corner.log; \
-	done; done
+	    --out build/crossings/$* > $@ 2>&1 || true
 
 # Run the whole modulator at the typical corner
 sim: build

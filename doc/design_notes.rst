@@ -98,6 +98,17 @@ Comparator power-down leakage
    comparator is now high-Vt. Its leakage there falls below 1 nA, and clock to q at ss_cold grows from
    1.25 ns to 1.65 ns against the 4 ns row.
 
+Pulse latch lost pulses at coarse time steps
+   The pulse was held by a kit flop (dfrtp) clocked by delay_clock and cleared through a self-timed
+   loop: the detector's clear reset the flop, the flop's output discharged the ramp, and the detector
+   released the clear about 1.2 to 1.6 ns later. With a 0.5 ns maximum step the flop's Q rose and fell
+   back within one step and a pulse went missing (one cycle of 256 at tt with KLU), and with a 1 to 5 ns
+   step up to 57 of 256 pulses were lost and others lasted 2 ns. The flop's master-to-slave hand-over
+   and the clear lasted less than one step. Two reset-dominant NOR latches now hold the pulse and its
+   arming, and the ramp is held until delay_clock falls, so the clear lasts the rest of the clock's high
+   phase (9.7 ns at ff_cold) and at least the delay cell's 1.8 ns where td2 outlasts that phase. A
+   pulse-only bench at ff_cold then keeps all 21 pulses at 0.5, 1 and 2 ns steps.
+
 Summer power-down leakage
    The summer held its outputs low in power-down, which put vdd across its off lvt loads and sources,
    and it drew 0.15 uA at ff and 105 C. The outputs are now pulled to vdd by high-Vt PMOS switches, so
