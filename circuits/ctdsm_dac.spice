@@ -3,94 +3,74 @@
 .subckt ctdsm_dac vdd vss x1p x1n vdump ib up upb dn dnb dump dumpb int_rst int_rstb pwr_on pwr_onb
 
 * NMOS reference, self-biased cascode
-xrn_cas ib ndiode vss sky130_fd_pr__res_high_po_0p35 l=33 ; 0.3 V at 9.1 uA
-xmn_dcas ndiode ib nd_mid vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.46 as=0.46 pd=3.78 ps=3.78 ; current density of the sink cascode
-xmn_d1 nd_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode, 5 units of 1.8 uA
-xmn_d2 nd_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_d3 nd_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_d4 nd_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_d5 nd_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Every mirror unit is 50 um2 (NMOS) or 56 um2 (PMOS) at about 0.3 V of overdrive, for the charge
+* mismatch and the flicker noise.
+xrn_cas ib ndiode vss sky130_fd_pr__res_high_po_0p35 l=50 ; 0.5 V at 9.86 uA, keeps the sink units saturated
+xmn_dcas ndiode ib nd_mid vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.5 ad=0.493 as=0.493 pd=3.98 ps=3.98 ; current density of the sink cascode
+xmn_d1 nd_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn_d2 nd_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * NMOS line filter, bypassed in reset
-xrn_filt1 ndiode nf_mid vss sky130_fd_pr__res_high_po_0p35 l=220 ; 400 kOhm in two halves
-xrn_filt2 nf_mid ngate vss sky130_fd_pr__res_high_po_0p35 l=220
-xmn_byp ndiode int_rst ngate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcn_filt1 vss ngate vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 4 pF with the mirror gates
-xcn_filt2 vss ngate vss vss sky130_fd_pr__nfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* The filter resistance is a PMOS pseudo-resistor in weak inversion, biased by a replica 760 times wider
+* at 0.1 uA, about 400 MOhm against 9 pF (pole near 40 Hz). Only gates and PMOS terminals in a well tied
+* to ngate touch the filtered node, so no junction leakage sets its level.
+xmn_nrs1 nrep_ns1 ndiode vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.1 uA replica bias
+xmn_nrs2 nrep_n ndiode nrep_ns1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_nrep nrep_n nrep_n ndiode ndiode sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_nres1 ndiode nrep_n nres1 ngate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_nres2 nres1 nrep_n nres2 ngate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_nres3 nres2 nrep_n nres3 ngate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_nres4 nres3 nrep_n ngate ngate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_nbyp ndiode int_rstb ngate ngate sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; own well at ngate, conducts at 0.8 V
+xcn_filt1 vss ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 3.4 pF
+xcn_filt2 vss ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * PMOS reference, fed by a copy of the NMOS diode
-* The copy is cascoded from ib so that its drain sits at nd_mid. At ss_cold the PMOS gates sit
-* near 0.45 V (|Vth| near 1.1 V), the copy cascode leaves saturation and the source gives about
-* 2% less than the sink.
-xmn_c1 nc_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy, 5 units
-xmn_c2 nc_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_c3 nc_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_c4 nc_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_c5 nc_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_ccas pcas ib nc_mid vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.46 as=0.46 pd=3.78 ps=3.78
-xrp_cas pdiode pcas vss sky130_fd_pr__res_high_po_0p35 l=22 ; 0.2 V at 9.1 uA
-* The source units run near 0.1 V of source-drain voltage, where 10 mV moves their current by
-* about 2%. The diode cascode is narrower than the current ratio asks, so that pd_mid sits at psrc
-* although its drain is 0.2 V further away.
-xmp_dcas pdiode pcas pd_mid pd_mid sky130_fd_pr__pfet_01v8 w=2.85 l=0.5 ad=0.83 as=0.83 pd=7.08 ps=7.08
-xmp_d1 pd_mid pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; diode, 5 units
-xmp_d2 pd_mid pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_d3 pd_mid pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_d4 pd_mid pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_d5 pd_mid pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_c1 nc_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn_c2 nc_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn_ccas pcas ib nc_mid vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.5 ad=0.493 as=0.493 pd=3.98 ps=3.98
+xrp_cas pdiode pcas vss sky130_fd_pr__res_high_po_0p35 l=33 ; 0.3 V, keeps the source units saturated
+xmp_dcas pdiode pcas pd_mid pd_mid sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38 ; current density of the source cascode
+xmp_d1 pd_mid pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=7 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_d2 pd_mid pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=7 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PMOS line filter, bypassed in reset
-xrp_filt1 pdiode pf_mid vss sky130_fd_pr__res_high_po_0p35 l=220
-xrp_filt2 pf_mid pgate vss sky130_fd_pr__res_high_po_0p35 l=220
-xmp_byp pdiode int_rstb pgate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcp_filt1 vdd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xcp_filt2 vdd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* The replica bias is drawn from pdiode and adds to the source current only, so it is kept near 0.04 uA.
+xmn_prs1 nrep_ps1 ndiode vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn_prs2 nrep_ps2 ndiode nrep_ps1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn_prs3 nrep_ps3 ndiode nrep_ps2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn_prs4 nrep_ps4 ndiode nrep_ps3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn_prs5 nrep_p ndiode nrep_ps4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_prep nrep_p nrep_p pdiode pdiode sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_pres1 pdiode nrep_p pres1 pgate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_pres2 pres1 nrep_p pres2 pgate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_pres3 pres2 nrep_p pres3 pgate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_pres4 pres3 nrep_p pgate pgate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_pbyp pdiode int_rstb pgate pgate sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; own well at pgate, conducts down to 0.6 V
+xcp_filt1 vdd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 3.4 pF
+xcp_filt2 vdd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* NMOS sink, 19 units against the 5 of the diode for 34.5 uA from 9.12 uA
-xmn_u1 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_u2 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_u3 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_u4 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_u5 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_u6 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_u7 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_u8 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_u9 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_u10 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_u11 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_u12 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_u13 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_u14 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_u15 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_u16 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_u17 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_u18 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_u19 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* NMOS sink, 7 units against the 2 of the diode for 34.5 uA from 9.86 uA
+xmn_u1 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn_u2 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn_u3 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn_u4 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn_u5 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn_u6 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn_u7 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * one cascode, shared drain keeps the switched node small
-xmn_cas nout ib nsrc vss sky130_fd_pr__nfet_01v8 w=6 nf=2 l=0.5 ad=0.87 as=1.74 pd=3.58 ps=7.16
+xmn_cas nout ib nsrc vss sky130_fd_pr__nfet_01v8 w=6 nf=2 l=0.5 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
-* PMOS source, 19 units against the 5 of the diode
-xmp_u1 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_u2 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_u3 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_u4 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_u5 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_u6 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_u7 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_u8 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_u9 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_u10 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_u11 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_u12 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_u13 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_u14 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_u15 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_u16 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_u17 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_u18 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_u19 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* PMOS source, 7 units against the 2 of the diode
+xmp_u1 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=7 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_u2 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=7 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_u3 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=7 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_u4 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=7 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_u5 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=7 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_u6 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=7 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_u7 psrc pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=7 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * own well, no body effect on the cascode
-xmp_cas pout pcas psrc psrc sky130_fd_pr__pfet_01v8 w=12 nf=2 l=0.5 ad=1.74 as=3.48 pd=6.58 ps=13.16
+xmp_cas pout pcas psrc psrc sky130_fd_pr__pfet_01v8_lvt w=12 nf=2 l=0.5 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * steering switches
 * The sink side uses thin-oxide NMOS, because nout sits low and sees a full gate drive.
@@ -99,16 +79,18 @@ xmp_cas pout pcas psrc psrc sky130_fd_pr__pfet_01v8 w=12 nf=2 l=0.5 ad=1.74 as=3
 xms_pup x1p up nout vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xms_pdn x1n dn nout vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xms_pdump vdump dump nout vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xms_nup pout up x1n vss sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xms_ndn pout dn x1p vss sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xms_ndump pout dump vdump vss sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xms_nup pout up x1n vss sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xms_ndn pout dn x1p vss sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xms_ndump pout dump vdump vss sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * power-down clamps
-xoff_ndiode ndiode pwr_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoff_ngate ngate pwr_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoff_nsrc nsrc pwr_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoff_pdiode pdiode pwr_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoff_pgate pgate pwr_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoff_psrc psrc pwr_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The filtered gates get no clamp of their own, to keep junctions off them. Their pseudo-resistors
+* follow the clamped diode nodes, and the cascodes (gate at ib) cut the units.
+xoff_ndiode ndiode pwr_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoff_nsrc nsrc pwr_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoff_nrep nrep_n pwr_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoff_prep nrep_p pwr_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoff_pdiode pdiode pwr_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoff_psrc psrc pwr_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends ctdsm_dac
