@@ -14,15 +14,11 @@ rinn vin_src vinn 1k
 * alone, once as a voltage and once as a current, and Middlebrook's method combines the two runs into
 * a loop gain that includes the loading on both sides of the break.
 xbias vdd 0 vref pwr_on pwr_onb vcm vthr ib_int1 ib_int2 ib_gres ib_sum ib_dac ib_ramp
-+ ramp_x ramp_y dump_x dump_y dacref_x dacref_y ctdsm_bias_core
++ dump_x dump_y dacref_x dacref_y ctdsm_bias_core
 
-* DAC and first integrator reference amplifier
+* reference amplifier of the DAC, first integrator and ramp currents
 vp_dacref dacref_y dacref_x dc 0 ac 0
 ip_dacref 0 dacref_x dc 0 ac 0
-
-* ramp current amplifier
-vp_ramp ramp_y ramp_x dc 0 ac 0
-ip_ramp 0 ramp_x dc 0 ac 0
 
 * dump buffer
 vp_dump dump_y dump_x dc 0 ac 0
@@ -64,7 +60,7 @@ vrstb int_rstb 0 {vdd}
 vclk clk 0 0
 
 .control
-save ramp_x dump_x dacref_x vp_ramp#branch vp_dump#branch vp_dacref#branch vm_open_dac#branch vm_closed_dac#branch
+save dump_x dacref_x vp_dump#branch vp_dacref#branch vm_open_dac#branch vm_closed_dac#branch
 
 * compare the open bias with the closed one
 op
@@ -74,7 +70,7 @@ echo "ib_dac_ua = $&ib_dac_ua"
 echo "probe_shift_pct = $&probe_shift"
 
 * open each loop in turn, voltage run then current run
-foreach loop dacref ramp dump
+foreach loop dacref dump
   echo "opening loop $loop"
   alter @vp_{$loop}[acmag] = 1
   ac dec 20 1 10g

@@ -1,16 +1,15 @@
 * ctdsm bias
 
 .subckt ctdsm_bias vdd vss vref pwr_on pwr_onb int_rst vcm vthr vdump ib_int1 ib_int2 ib_gres ib_sum ib_dac ib_ramp
-xcore vdd vss vref pwr_on pwr_onb vcm vthr ib_int1 ib_int2 ib_gres ib_sum ib_dac ib_ramp rnode rnode vdump vdump
-+ dnode dnode ctdsm_bias_core
+xcore vdd vss vref pwr_on pwr_onb vcm vthr ib_int1 ib_int2 ib_gres ib_sum ib_dac ib_ramp vdump vdump dnode dnode
++ ctdsm_bias_core
 .ends ctdsm_bias
 
 * bias core
-* The feedback joints of the ramp amplifier (rnode to rsense), the dump buffer (vdump to dump_sense) and
-* the DAC reference amplifier (dnode to dsense) are ports, so that a loop testbench can open each loop
-* at a gate without a copy of this circuit.
+* The feedback joints of the dump buffer (vdump to dump_sense) and the reference amplifier (dnode to
+* dsense) are ports, so that a loop testbench can open each loop at a gate without a copy of this circuit.
 .subckt ctdsm_bias_core vdd vss vref pwr_on pwr_onb vcm vthr ib_int1 ib_int2 ib_gres ib_sum ib_dac ib_ramp
-+ rnode rsense vdump dump_sense dnode dsense
++ vdump dump_sense dnode dsense
 
 * PTAT reference, 2 uA a branch
 xbm_n1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; weak inversion
@@ -30,8 +29,6 @@ xsu_off su pwr_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 xoff_pgate pgate pwr_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff_ngate ngate pwr_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff_nbias nbias pwr_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xoff_rgate rgate pwr_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xoff_pramp pramp pwr_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff_dgate dgate pwr_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff_dout dout pwr_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff_dmirror dmirror pwr_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -56,22 +53,9 @@ xdiv4 vq vdiv vss sky130_fd_pr__res_high_po_0p35 l=100
 xdiv_sw vdiv pwr_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.1% of the divider
 xdec_vcm vss vcm vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 130 fF against gate kickback
 xdec_vthr vss vthr vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdec_vq vss vq vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ramp current, vref/4 across res_high_po
-xra_tail ratail pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 uA
-xra_inp radiode vq ratail vdd sky130_fd_pr__pfet_01v8 w=8 nf=2 l=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; wide, low vsg for tail headroom
-xra_inn rgate rsense ratail vdd sky130_fd_pr__pfet_01v8 w=8 nf=2 l=1 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xra_ldp radiode radiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xra_ldn rgate radiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xra_comp vss rgate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; dominant pole
-* The native follower conducts with its gate at 0 V, so its drain is switched off in power-down.
-xra_switch pramp pwr_on rfollow vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xra_follow rfollow rgate rnode vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; native, low gate
-xra_res rnode vss vss sky130_fd_pr__res_high_po_0p35 l=230 ; 1.3 uA at 0.3 V
-xra_diode pramp pramp vdd vdd sky130_fd_pr__pfet_01v8 w=8 nf=4 l=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; wide, keeps the native saturated
-xra_out ib_ramp pramp vdd vdd sky130_fd_pr__pfet_01v8 w=32 nf=16 l=1 ad=4.64 as=5.22 pd=36.64 ps=41.22 ; times 4, 5.2 uA
-
-* DAC and first integrator reference, vref/4 across res_high_po_1p41
+* DAC, first integrator and ramp reference, vref/4 across res_high_po_1p41
 * The pair is lvt in its own well, because at ss_cold a regular PMOS at 0.3 V of input would leave
 * the tail no headroom.
 xdr_tail dtail pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16 ; 2 uA
@@ -81,11 +65,13 @@ xdr_ldp dmirror dmirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 
 xdr_ldn dout dmirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdr_comp vdd dzero vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; dominant pole, 0.5 pF in inversion
 xdr_zero dout dzero vss sky130_fd_pr__res_high_po_0p35 l=100 ; zero near the crossover
+* The native follower conducts with its gate at 0 V, so its drain is switched off in power-down.
 xdr_switch dgate pwr_on dfollow vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdr_follow dfollow dout dnode vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; narrow, lifts dout above the load gates
 xdr_res dnode vss vss sky130_fd_pr__res_high_po_1p41 l=162 ; 37.5 kOhm, 8 uA at 0.3 V
 xdr_diode dgate dgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8.4 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 100 um2, strong inversion
 xout_int1 ib_int1 dgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=8.4 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 10 uA
+xout_ramp ib_ramp dgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8.4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; vref share of ib_ramp
 xout_dac ib_dac dgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.8 l=8.4 ad=4.292 as=4.292 pd=30.18 ps=30.18 ; 9.86 uA, I_dac / 3.5
 
 * dump buffer, unity follower of vcm
