@@ -14,8 +14,8 @@ xmn_d2 nd_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd
 * The filter resistance is a PMOS pseudo-resistor in weak inversion, biased by a replica 760 times wider
 * at 0.1 uA, about 400 MOhm against 9 pF (pole near 40 Hz). Only gates and PMOS terminals in a well tied
 * to ngate touch the filtered node, so no junction leakage sets its level.
-xmn_nrs1 nrep_ns1 ndiode vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.1 uA replica bias
-xmn_nrs2 nrep_n ndiode nrep_ns1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn_nrs1 nrep_ns1 ndiode vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.1 uA replica bias
+xmn_nrs2 nrep_n ndiode nrep_ns1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmp_nrep nrep_n nrep_n ndiode ndiode sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_nres1 ndiode nrep_n nres1 ngate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmp_nres2 nres1 nrep_n nres2 ngate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -36,11 +36,11 @@ xmp_d2 pd_mid pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=7 ad=2.32 as=2.32
 
 * PMOS line filter, bypassed in reset
 * The replica bias is drawn from pdiode and adds to the source current only, so it is kept near 0.04 uA.
-xmn_prs1 nrep_ps1 ndiode vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmn_prs2 nrep_ps2 ndiode nrep_ps1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmn_prs3 nrep_ps3 ndiode nrep_ps2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmn_prs4 nrep_ps4 ndiode nrep_ps3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmn_prs5 nrep_p ndiode nrep_ps4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn_prs1 nrep_ps1 ndiode vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn_prs2 nrep_ps2 ndiode nrep_ps1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn_prs3 nrep_ps3 ndiode nrep_ps2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn_prs4 nrep_ps4 ndiode nrep_ps3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn_prs5 nrep_p ndiode nrep_ps4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmp_prep nrep_p nrep_p pdiode pdiode sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_pres1 pdiode nrep_p pres1 pgate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmp_pres2 pres1 nrep_p pres2 pgate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -40,8 +40,14 @@ xcn_ramp4 vss ramp vss vss sky130_fd_pr__nfet_01v8 w=8 l=5 ad=2.32 as=2.32 pd=16
 * 101 um2 PMOS accumulation, sets td2 to 34 ns
 xcp_ramp1 vss ramp vss vss sky130_fd_pr__pfet_01v8 w=8 l=6.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcp_ramp2 vss ramp vss vss sky130_fd_pr__pfet_01v8 w=8 l=6.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* empties 0.8 pC within 2 ns
-xmn_reset ramp pulse_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ramp reset
+* The ramp is held until delay_clock falls, so the detector and the latch's clear stay asserted for the
+* rest of the clock's high phase. Where td2 outlasts that phase, the delay cell still holds the clear for
+* 1.8 ns at ff_cold. The reset releases at once when a pulse starts, so neither delay enters td2.
+xdly_reset pulse_b vss vss vdd vdd pulse_late_b sky130_fd_sc_hd__dlygate4sd3_1
+xand_reset pulse_b pulse_late_b delay_b vss vss vdd vdd ramp_reset sky130_fd_sc_hd__and3_1
+* empties 2.4 pC within 6 ns
+xmn_reset ramp ramp_reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * threshold detector
 * 12 uA tail
@@ -72,7 +78,15 @@ xinv_delay1 delay_ramp vss vss vdd vdd delay_b sky130_fd_sc_hd__inv_1
 xinv_delay2 delay_b vss vss vdd vdd delay_clock sky130_fd_sc_hd__inv_1
 
 * pulse latch, set by the td1 edge and cleared by the detector
-xflop_pulse delay_clock vdd reset_b vss vss vdd vdd pulse sky130_fd_sc_hd__dfrtp_1
+* Two reset-dominant NOR latches replace the kit flop, whose master-to-slave hand-over lasts about
+* 100 ps. The arm latch is set while delay_clock is low and cleared with the pulse, so a delay_clock
+* still high after td2 cannot start a second pulse.
+xinv_reset reset_b vss vss vdd vdd reset sky130_fd_sc_hd__inv_1
+xnor_arm_hold delay_b armed vss vss vdd vdd arm_hold_n sky130_fd_sc_hd__nor2_1
+xnor_arm arm_hold_n reset vss vss vdd vdd armed sky130_fd_sc_hd__nor2_1
+xand_set delay_clock armed vss vss vdd vdd set sky130_fd_sc_hd__and2_1
+xnor_pulse_hold set pulse vss vss vdd vdd pulse_hold_n sky130_fd_sc_hd__nor2_1
+xnor_pulse pulse_hold_n reset vss vss vdd vdd pulse sky130_fd_sc_hd__nor2_1
 xinv_pulse pulse vss vss vdd vdd pulse_b sky130_fd_sc_hd__inv_1
 
 * steering drives
