@@ -5,15 +5,15 @@
 * ramp bias, self-biased cascode mirrors from ib_ramp
 * Every PMOS on pbias and the detector pair is lvt, because a regular PMOS needs about 1.3 V of
 * gate drive at ss_cold, which leaves the cascode mirror and the detector tail in triode at 1.62 V.
-* long L, vdd rejection of the ramp current
-xmn_ref nmid0 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 64 um2 units, so the ramp current matches within about 0.5 %
+xmn_ref nmid0 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn_refc nbias ib_ramp nmid0 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 0.3 V cascode offset at 6 uA
 xrn_ref ib_ramp nbias vss sky130_fd_pr__res_high_po_0p35 l=54
-xmn_fold nmid1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_fold nmid1 nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn_foldc pcas ib_ramp nmid1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 6 uA unit of every PMOS source
-xmp_ref pmid0 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_ref pmid0 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * quarter of xmp_rampc, so that pmid0 sits at pmid1 and the ramp gets four full units
 xmp_refc pbias pcas pmid0 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 0.3 V cascode offset at 6 uA
@@ -21,10 +21,10 @@ xrp_ref pbias pcas vss sky130_fd_pr__res_high_po_0p35 l=54
 
 * ramp current, four units for 24 uA
 * 24 uA in all, td2 jitter
-xmp_ramp1 pmid1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_ramp2 pmid1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_ramp3 pmid1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_ramp4 pmid1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_ramp1 pmid1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_ramp2 pmid1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_ramp3 pmid1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_ramp4 pmid1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * narrow drain, little vdd-referred C on the ramp
 xmp_rampc ramp pcas pmid1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -51,24 +51,24 @@ xmn_reset ramp ramp_reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=
 
 * threshold detector
 * 12 uA tail
-xmp_tail1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp_tail2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* small gate load on the ramp
-xmp_inramp detect_a ramp tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_inthr detect_b vthr tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_tail1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_tail2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 8 um2 pair; larger loads slowed the detector by 6 ns
+xmp_inramp detect_a ramp tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_inthr detect_b vthr tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn_loada detect_a detect_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_loadb detect_b detect_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * same as loadb, trips at balance
 xmn_gain detect_c detect_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 6 uA, flows only while tripped
-xmp_gain detect_c pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_gain detect_c pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xinv_clear detect_c vss vss vdd vdd clear sky130_fd_sc_hd__inv_1
 xnor_reset clear pwr_onb vss vss vdd vdd reset_b sky130_fd_sc_hd__nor2_1
 
 * clock gate and td1 ramp
 xnand_clock clk pwr_on vss vss vdd vdd clock_b sky130_fd_sc_hd__nand2_1
 * 6 uA, td1 tracks the ramp bias
-xmp_delay pmid2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_delay pmid2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp_delays delay_ramp clock_b pmid2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn_delays delay_ramp clock_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * td1 near 8 ns
