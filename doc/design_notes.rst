@@ -82,6 +82,42 @@ Second integrator power-down
    there and a native conducts at zero gate drive. They now run from a rail that a PMOS switch
    disconnects in power-down.
 
+First integrator noise and distortion
+   The first cut's split tails (14 um² each) put about 240 uVrms of flicker noise into the band. Every
+   current source that reaches x1 is now large, long and degenerated with res_high_po_1p41, and the
+   integrator gives 34.5 uVrms at 27 C (int1_noise). The new tails have so high an output resistance
+   that they removed a partial cancellation of the native pair's body effect, which sets HD3, and
+   gm1_hd3 fell to -54 to -58 dBc. Tail current buys only about 1.5 dB of HD3 for each 10 %, so the
+   fold current and the fold degeneration were raised instead, which keeps the output cascodes out of
+   deep weak inversion at the input peaks.
+
+First integrator wake-up
+   At power-up the large cascode gates were kicked above vdd, the common-mode sink gates were pulled
+   down slowly and made x1 ring, and the folding-source gate slewed. During int_rst the cascode gate is
+   now held low, a second replica is switched in and the sink gates are pulled down, which draws about
+   30 uA in reset only. The common-mode loop's matched error loads removed a 50 mV offset that came
+   from the short natives' drain-voltage dependence.
+
+Bias
+----
+
+DAC reference loop
+   The vref-to-current amplifier first oscillated. With compensation, its output then sat below its
+   load gates, so the load ran in triode and the loop had almost no gain. A narrow native follower
+   (with a series switch for power-down) and 4 by 4 um loads raised the output level. The PTAT core
+   with large long-channel PMOS settled in 1.8 us and now runs 2 uA branches with l = 4 um devices.
+
+DAC filter replica and power-down
+   The operating point failed at ss_cold and ss_hot because of 0.42 by 20 um replica sinks in the DAC
+   line filters, now stacks of 0.42 by 8 um devices. The replica's power-down clamp pulled pdiode down
+   and turned the PMOS source on, so the bias and DAC drew 124 uA asleep. The clamp was removed.
+
+Charge per pulse under mismatch
+   With the vref reference the DAC current varies by 0.74 % and the ramp current by 1.0 % (sigma), but
+   the charge per pulse still varied by 3.8 %, because the pulse generator's ramp mirror used 4 um²
+   NMOS and 16 um² PMOS units. 64 um² units bring it to 2.9 %. Larger detector loads brought it to
+   1.9 % but slowed the detector by 6 ns and moved the charge by 18 %, so they were not kept.
+
 Summer
 ------
 
