@@ -36,6 +36,7 @@ echo "running .noise of int1 from 200 Hz to 80 kHz"
 noise v(x1p,x1n) vsp dec 50 200 80k
 
 * integrate the input-referred density, and compare with the total of ngspice
+* The figure is an estimate, as every .noise figure of a clocked circuit is.
 setplot noise1
 let power = inoise_spectrum^2
 let cumulative = integ(power)

@@ -101,13 +101,23 @@ def harmonic_dbc(time, value, order=3):
     steps = np.diff(time)
     if len(value) < 16 or np.ptp(steps) > 1e-6 * np.mean(steps):
         raise MeasureError("the record is not uniformly sampled (linearize it first)")
-    # drop the repeated end point of a closed record
-    samples = value[:-1] if np.isclose(value[0], value[-1], rtol=0, atol=1e-12 * np.ptp(value)) else value
-    spectrum = np.abs(np.fft.rfft(samples - np.mean(samples)))
-    fundamental = int(np.argmax(spectrum))
-    if fundamental == 0 or order * fundamental >= len(spectrum):
+
+    # A record that ends on the sample that starts the next period is one sample too long. Its end
+    # values differ by the simulator's rounding, so the length is chosen by the leakage beside the tone.
+    best = None
+    for samples in (value, value[:-1]):
+        spectrum = np.abs(np.fft.rfft(samples - np.mean(samples)))
+        fundamental = int(np.argmax(spectrum))
+        if fundamental == 0 or order * fundamental >= len(spectrum):
+            continue
+        neighbours = [spectrum[i] for i in (fundamental - 1, fundamental + 1) if 0 < i < len(spectrum)]
+        leakage = max(neighbours) / spectrum[fundamental]
+        if best is None or leakage < best[0]:
+            best = (leakage, spectrum, fundamental)
+    if best is None:
         raise MeasureError("no tone found below a third of the sample rate")
-    neighbours = [spectrum[i] for i in (fundamental - 1, fundamental + 1) if 0 < i < len(spectrum)]
-    if max(neighbours) > 1e-3 * spectrum[fundamental]:
+    # Leakage at -100 dB keeps a harmonic at -70 dBc within a few hundredths of a dB.
+    leakage, spectrum, fundamental = best
+    if leakage > 1e-5:
         raise MeasureError("the record is not a whole number of periods")
     return float(20 * np.log10(max(spectrum[order * fundamental], 1e-30) / spectrum[fundamental]))

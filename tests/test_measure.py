@@ -141,10 +141,44 @@ def test_harmonic_needs_whole_periods_and_uniform_steps():
         waveform.harmonic_dbc(time, value, 3)
 
 
+def test_harmonic_of_record_with_simulator_end_point():
+    # the end sample repeats the start of the next period only to within rounding
+    time, value = tone(third=10 ** (-72 / 20), second=10 ** (-95 / 20))
+    value = value + 1e-9 * np.linspace(0, 1, len(value))
+    assert waveform.harmonic_dbc(time, value, 3) == pytest.approx(-72.0, abs=0.05)
+    assert waveform.harmonic_dbc(time, value, 2) == pytest.approx(-95.0, abs=0.2)
+    # the same tone without the end point
+    assert waveform.harmonic_dbc(time[:-1], value[:-1], 3) == pytest.approx(-72.0, abs=0.05)
+
+
+def test_harmonic_orders_are_not_swapped():
+    time, value = tone(third=10 ** (-50 / 20), second=10 ** (-80 / 20))
+    assert waveform.harmonic_dbc(time, value, 3) == pytest.approx(-50.0, abs=0.05)
+    assert waveform.harmonic_dbc(time, value, 2) == pytest.approx(-80.0, abs=0.05)
+    time, value = tone(third=10 ** (-80 / 20), second=10 ** (-50 / 20))
+    assert waveform.harmonic_dbc(time, value, 3) == pytest.approx(-80.0, abs=0.05)
+    assert waveform.harmonic_dbc(time, value, 2) == pytest.approx(-50.0, abs=0.05)
+
+
+def test_harmonic_refuses_a_tone_off_the_bins():
+    time = np.linspace(0, 4e-4, 8001)
+    value = np.sin(2 * np.pi * 1.0003e4 * time)
+    with pytest.raises(MeasureError):
+        waveform.harmonic_dbc(time, value, 3)
+
+
 def test_gm1_hd3_figures(tmp_path, capsys):
     time, value = tone(third=10 ** (-65 / 20))
     write_table(tmp_path / "gm1_hd3.txt", {"time": time, "iout": 12e-6 * value})
     assert main(["gm1_hd3", "--folder", str(tmp_path), "--vdd", "1.8"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["hd3_dbc"]) == pytest.approx(-65.0, abs=0.05)
+    assert float(printed["hd2_dbc"]) < -150
     assert main(["gm1_hd3", "--folder", str(tmp_path / "none"), "--vdd", "1.8"]) == 1
+
+
+def test_gm1_hd3_garbled_record_fails(tmp_path):
+    (tmp_path / "gm1_hd3.txt").write_text("time iout\n0 1e-6\n2.5e-8 nan?\n")
+    assert main(["gm1_hd3", "--folder", str(tmp_path), "--vdd", "1.8"]) == 1
+    (tmp_path / "gm1_hd3.txt").write_text("time other\n0 1e-6\n2.5e-8 2e-6\n")
+    assert main(["gm1_hd3", "--folder", str(tmp_path), "--vdd", "1.8"]) == 1
