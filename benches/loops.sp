@@ -1,4 +1,4 @@
-* loop gains of the integrators, the summer and the bias amplifiers
+* loop gains of the integrators and the summer
 
 * supply and references
 vdd vdd 0 {vdd}
@@ -10,7 +10,7 @@ vin vin_src 0 0.9
 * combines the two runs into a loop gain that includes the loading on both sides of the break.
 xopen vdd open_vinp open_vinn open_vref open_x1p open_x1n open_x2p open_x2n open_x2p open_x2n open_vcm
 + int1_cmfb_x int1_cmfb_y int2_cmfb_x int2_cmfb_y summer_x summer_xn summer_y summer_yn
-+ summer_cmfb_x summer_cmfb_y ramp_x ramp_y dump_x dump_y
++ summer_cmfb_x summer_cmfb_y
 + pwr_on pwr_onb int_rst int_rstb clk up upb dn dnb dump dumpb open_chain
 rin_openp vin_src open_vinp 1k
 rin_openn vin_src open_vinn 1k
@@ -33,14 +33,6 @@ ip_summer_n 0 summer_xn dc 0 ac 0 180
 * summer common-mode loop
 vp_summer_cmfb summer_cmfb_y summer_cmfb_x dc 0 ac 0
 ip_summer_cmfb 0 summer_cmfb_x dc 0 ac 0
-
-* ramp current amplifier
-vp_ramp ramp_y ramp_x dc 0 ac 0
-ip_ramp 0 ramp_x dc 0 ac 0
-
-* dump buffer
-vp_dump dump_y dump_x dc 0 ac 0
-ip_dump 0 dump_x dc 0 ac 0
 
 * The closed chain holds the resonator input at vcm, because the resonator loop around both
 * integrators would otherwise take away the first integrator's gain at low frequency.
@@ -68,10 +60,10 @@ vdump_onb dumpb 0 0
 
 * modulator less its sequencer, every loop opened at its probe ports
 .subckt open_chain vdd vinp vinn vref x1p x1n x2p x2n gres_p gres_n vcm
-+ i1_out i1_in i2_out i2_in ap an gp gn cmd cms rnode rsense vdump dump_sense
++ i1_out i1_in i2_out i2_in ap an gp gn cmd cms
 + pwr_on pwr_onb int_rst int_rstb clk up upb dn dnb dump dumpb
-xbias vdd 0 vref pwr_on pwr_onb vcm vthr ib_int1 ib_int2 ib_gres ib_sum ib_dac ib_ramp
-+ rnode rsense vdump dump_sense ctdsm_bias_core
+xbias vdd 0 vref pwr_on pwr_onb int_rst vcm vthr vdump ib_int1 ib_int2 ib_gres ib_sum ib_dac ib_ramp
++ ctdsm_bias
 xint1 vdd 0 vinp vinn x1p x1n vcm ib_int1 int_rst int_rstb pwr_on pwr_onb i1_out i1_in ctdsm_int1_core
 xdac vdd 0 x1p x1n vdump ib_dac up upb dn dnb dump dumpb int_rst int_rstb pwr_on pwr_onb ctdsm_dac
 xint2 vdd 0 x1p x1n x2p x2n vcm ib_int2 int_rst int_rstb pwr_on pwr_onb i2_out i2_in ctdsm_int2_core
@@ -109,12 +101,12 @@ cw_vdump vdump 0 20f
 .ends chain_loads
 
 .control
-save int1_cmfb_x int2_cmfb_x summer_x summer_cmfb_x ramp_x dump_x closed_x1p closed_x1n
-+ vp_int1_cmfb#branch vp_int2_cmfb#branch vp_summer#branch vp_summer_cmfb#branch vp_ramp#branch vp_dump#branch
+save int1_cmfb_x int2_cmfb_x summer_x summer_cmfb_x closed_x1p closed_x1n
++ vp_int1_cmfb#branch vp_int2_cmfb#branch vp_summer#branch vp_summer_cmfb#branch
 
 * open each loop in turn, voltage run then current run
 * The differential summer loop also excites the probes of its second half.
-foreach loop int1_cmfb int2_cmfb summer summer_cmfb ramp dump
+foreach loop int1_cmfb int2_cmfb summer summer_cmfb
   echo "opening loop $loop"
   strcmp unlike_summer "$loop" "summer"
   alter @vp_{$loop}[acmag] = 1
