@@ -166,6 +166,24 @@ Co-simulation and rejected time steps
    mismatch sample, never at tt. The co-simulation model now has 1 ns of output delay, and short runs of
    the failing cases at ss_cold, ff_cold and the mismatch sample pass those edges.
 
+Time step of the modulator runs
+   Every run of modulator length uses a 0.5 ns maximum step, ``set xtrtol=7`` and KLU. With the
+   latch described above, tt runs of the same circuit gave (runs in build/scratch, not part of CI):
+
+   ============================  ===========  ==============  ===============  ==========
+   Setting                       Density      Lost pulses     Mean td2 (ns)    CPU (min)
+   ============================  ===========  ==============  ===============  ==========
+   1 ns, xtrtol=7                0.746094     0               33.90            12.2
+   0.5 ns, xtrtol=7              0.742188     0               34.27            18.6
+   0.25 ns, xtrtol=7             0.742188     0               34.31            22.7
+   0.5 ns, no xtrtol             0.738281     0               34.52            24.8
+   ============================  ===========  ==============  ===============  ==========
+
+   Enable to valid was 2.1952 us in all four. At 1 ns the mean pulse width is 1.1 % short, which moves
+   the density by about 0.003, so 0.5 ns is used. Halving it to 0.25 ns changes neither the density
+   nor enable to valid. Without xtrtol the density is one bit of 256 lower and td2 0.7 % longer. The CPU
+   times were taken with seven other simulations sharing the eight cores.
+
 Comparisons in ngspice control blocks
    Inside ``.control``, ``>`` and ``<`` redirect output to a file, so an expression such as
    ``let got = q_at > half`` wrote a file and every comparator decision read as wrong. Use ``gt``,

@@ -103,9 +103,9 @@ that covers it. A row whose bench is not built yet names the place where it will
    * - S2
      - The supply-current row leaves out the running sequencer, because d_cosim draws nothing from vdd.
      - medium
-     - The sequencer's gate netlist must be run at transistor level with en high and its current added
-       to supply_ua.
-     - Pending (listed in signoff/pending).
+     - The sequencer's gate netlist is run at transistor level while converting, driven by the
+       modulator run's own clock, enable and bitstream, and its current is added to supply_ua.
+     - Row supply_current (bench modulator, second circuit written by measure/sequencer.py).
    * - S3
      - The overload detector sampled dout on the edge that changes it, with no guaranteed hold time.
      - medium
