@@ -1,0 +1,491 @@
+# ctdsm_core layout
+
+import argparse
+import fnmatch
+import os
+import re
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import devices as dv  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK = os.environ.get("PDK_ROOT", "/usr/local/share/pdk")
+KIT_HD = os.path.join(PDK, "sky130A/libs.ref/sky130_fd_sc_hd")
+SCHEMATIC = ["ctdsm_core.spice", "ctdsm_int1.spice", "ctdsm_dac.spice", "ctdsm_pulse.spice"]
+TOP = "ctdsm_core"
+
+DEVICE_GAP = 1400
+ROW_WIDTH = 200000
+TRACK_PITCH = 800
+TRUNK_WIDTH = 400
+STUB_WIDTH = 200
+MIN_STUB_PITCH = 400
+SPINE_PITCH = 800
+CLASS_GAP = 6000
+
+# Nets that toggle every clock cycle, and the nodes that must stay clear of them
+AGGRESSORS = {"clk", "up", "upb", "dn", "dnb", "dump", "dumpb", "q", "qb",
+              "xpulse.clock_b", "xpulse.delay_clock", "xpulse.delay_b", "xpulse.delay_ramp",
+              "xpulse.pulse", "xpulse.pulse_b", "xpulse.pulse_mid", "xpulse.pulse_late",
+              "xpulse.pulse_any", "xpulse.clear", "xpulse.reset_b", "xpulse.detect_c"}
+VICTIMS = {"vthr", "xpulse.ramp"}
+
+# Floorplan, bottom row first: (block, [(kind, patterns)])
+# kind "row" places in the given order, "centroid" interleaves the pattern groups about the middle
+FLOORPLAN = [
+    ("dac_n", [("centroid", ["xdac.xmn_u*", "xdac.xmn_d*", "xdac.xmn_c*"])]),
+    ("dac_p", [("centroid", ["xdac.xmp_u*", "xdac.xmp_d*"])]),
+    ("dac_misc", [("row", ["xdac.xmn_*cas", "xdac.xmp_*cas", "xdac.xms_*", "xdac.xoff_*",
+                           "xdac.xmn_byp", "xdac.xmp_byp", "xdac.xcn_filt*", "xdac.xcp_filt*"])]),
+    ("dac_res", [("row", ["xdac.xr*"])]),
+    ("pulse_logic", [("cells", ["xpulse.*"])]),
+    ("pulse_delay", [("row", ["xpulse.xmp_delay", "xpulse.xmp_delays", "xpulse.xmn_delays",
+                              "xpulse.xcn_delay*", "xpulse.xmn_off*", "xpulse.xmp_off*"])]),
+    ("pulse_ramp", [("row", ["xpulse.xrn_ref", "xpulse.xmn_ref*", "xpulse.xmn_fold*",
+                             "xpulse.xrp_ref", "xpulse.xmp_ref*", "xpulse.xmp_ramp*",
+                             "xpulse.xcn_ramp*", "xpulse.xcp_ramp*", "xpulse.xmn_reset",
+                             "xpulse.xmp_tail*", "xpulse.xmp_in*", "xpulse.xmn_load*",
+                             "xpulse.xmn_gain", "xpulse.xmp_gain"])]),
+    ("int1_pair", [("centroid", ["xint1.xcore.xin_p", "xint1.xcore.xin_n"])]),
+    ("int1_tail", [("row", ["xint1.xcore.xtail_*", "xint1.xcore.xib"])]),
+    ("int1_res", [("centroid", ["xint1.xcore.xrd_p", "xint1.xcore.xrd_n"])]),
+    ("int1_avg", [("row", ["xint1.xcore.xavg_*"])]),
+    ("int1_fold", [("centroid", ["xint1.xcore.xtop_p", "xint1.xcore.xtop_n"])]),
+    ("int1_out", [("row", ["xint1.xcore.xcp_*", "xint1.xcore.xcn_*", "xint1.xcore.xsk*",
+                           "xint1.xcore.xrs_*"])]),
+    ("int1_bias", [("row", ["xint1.xcore.x[!c]*", "xint1.xcore.xc[!1]*"])]),
+    ("int1_cap_a", [("row", ["xint1.xcore.xc1p_a", "xint1.xcore.xc1n_a"])]),
+    ("int1_cap_b", [("row", ["xint1.xcore.xc1n_b", "xint1.xcore.xc1p_b"])]),
+]
+
+# Matched devices drawn as several units, and the unit count of each
+SPLIT = {"xint1.xcore.xin_p": 4, "xint1.xcore.xin_n": 4,
+         "xint1.xcore.xtop_p": 8, "xint1.xcore.xtop_n": 8,
+         "xint1.xcore.xrd_p": 2, "xint1.xcore.xrd_n": 2}
+
+# Dummy units at both ends of each matched array
+DUMMIES = {"dac_n": 2, "dac_p": 2, "int1_pair": 1, "int1_res": 1, "int1_fold": 1}
+
+# Kit cell pin access points in um (mcon on li1, or a via straight onto a met1 pin)
+CELL_PINS = {
+    "inv_1": {"A": (0.41, 1.195), "Y": (0.935, 1.185)},
+    "nand2_1": {"B": (0.24, 1.19), "Y": (0.70, 1.90), "A": (1.13, 1.20)},
+    "nor2_1": {"B": (0.25, 1.20), "Y": (0.68, 0.58), "A": (1.12, 1.20)},
+    "or2_1": {"B": (0.30, 1.05), "A": (1.14, 1.05), "X": (2.02, 1.30)},
+    "buf_1": {"A": (0.275, 1.17), "X": (1.205, 1.16)},
+    "dfrtp_1": {"CLK": (0.265, 1.45), "D": (1.645, 0.77), "RESET_B": (7.19, 1.12, "m1"),
+                "Q": (9.005, 1.12)},
+}
+CELL_WIDTH = {"inv_1": 1.38, "nand2_1": 1.38, "nor2_1": 1.38, "or2_1": 2.30, "buf_1": 1.38,
+              "dfrtp_1": 9.20, "tapvpwrvgnd_1": 0.46}
+CELLS_PER_TAP = 4
+
+
+class Device:
+    def __init__(self, name, model, nets, params):
+        self.name, self.model, self.nets, self.params = name, model, nets, params
+
+
+def read_spice(paths):
+    """Subcircuits of the given files: name -> (ports, elements)."""
+    lines = []
+    for path in paths:
+        for raw in open(path):
+            raw = raw.split(";")[0].rstrip()
+            if raw.startswith("+") and lines:
+                lines[-1] += " " + raw[1:]
+            elif raw.strip() and not raw.lstrip().startswith("*"):
+                lines.append(raw.strip())
+    subcircuits, current = {}, None
+    for line in lines:
+        tokens = line.split()
+        head = tokens[0].lower()
+        if head == ".subckt":
+            current = tokens[1]
+            subcircuits[current] = (tokens[2:], [])
+        elif head == ".ends":
+            current = None
+        elif current and not head.startswith("."):
+            subcircuits[current][1].append(tokens)
+    return subcircuits
+
+
+def kit_cell_ports():
+    ports = {}
+    for line in open(os.path.join(KIT_HD, "spice/sky130_fd_sc_hd.spice")):
+        if line.startswith(".subckt sky130_fd_sc_hd__"):
+            tokens = line.split()
+            ports[tokens[1]] = tokens[2:]
+    return ports
+
+
+def flatten(subcircuits, name, prefix="", mapping=None, ideal=None):
+    ports, elements = subcircuits[name]
+    mapping = mapping or {port: port for port in ports}
+    devices = []
+
+    def net(local):
+        return mapping.get(local, prefix + local)
+
+    for tokens in elements:
+        instance = tokens[0]
+        if instance[0].lower() != "x":
+            if ideal is not None:
+                ideal.append(prefix + instance)
+            continue
+        words = [t for t in tokens[1:] if "=" not in t]
+        params = dict(t.split("=", 1) for t in tokens[1:] if "=" in t)
+        model, nets = words[-1], [net(n) for n in words[:-1]]
+        if model in subcircuits:
+            inner_ports = subcircuits[model][0]
+            devices += flatten(subcircuits, model, prefix + instance + ".",
+                               dict(zip(inner_ports, nets)), ideal)
+        else:
+            devices.append(Device(prefix + instance, model, nets, params))
+    return devices
+
+
+def value(text):
+    scale = {"u": 1, "n": 1e-3, "m": 1e3}
+    match = re.match(r"([0-9.eE+-]+)([a-zA-Z]*)", text)
+    number = float(match.group(1))
+    return number * scale.get(match.group(2)[:1].lower(), 1)
+
+
+def split_units(device, count):
+    width = value(device.params.get("w", "0")) / count
+    fingers = int(device.params.get("nf", "1")) // count
+    units = []
+    for index in range(count):
+        params = dict(device.params)
+        nets = device.nets
+        if device.model.startswith("sky130_fd_pr__res"):
+            # resistor units in series
+            params["l"] = str(value(device.params["l"]) / count)
+            ends = [device.nets[0]] + [f"{device.name}.mid{i}" for i in range(count - 1)] + [device.nets[1]]
+            nets = [ends[index], ends[index + 1]] + device.nets[2:]
+        else:
+            params["w"], params["nf"] = str(width), str(fingers)
+        units.append(Device(f"{device.name}.u{index}", device.model, nets, params))
+    return units
+
+
+def centroid_order(groups):
+    """Interleave groups of units so that each group's centroid sits at the middle."""
+    total = sum(len(g) for g in groups)
+    slots = [None] * total
+    ordered = sorted(groups, key=len)
+    for group in ordered[:-1]:
+        count = len(group)
+        wanted = [(index + 0.5) * total / count - 0.5 for index in range(count)]
+        for position, unit in zip(sorted(wanted, key=lambda p: abs(p - (total - 1) / 2)), group):
+            free = sorted((abs(slot - position), slot) for slot in range(total) if slots[slot] is None)
+            slots[free[0][1]] = unit
+    rest = iter(ordered[-1])
+    return [slot if slot is not None else next(rest) for slot in slots]
+
+
+def alternate(first, second):
+    """ABBA order of two unit lists of equal length."""
+    order = []
+    for index in range(len(first)):
+        pair = (first[index], second[index])
+        order += pair if index % 2 == 0 else pair[::-1]
+    return order
+
+
+def dummy_of(device, index):
+    rail = "vdd" if device.model.startswith("sky130_fd_pr__pfet") else "vss"
+    nets = [rail] * len(device.nets)
+    return Device(f"dummy.{device.name}.{index}", device.model, nets, dict(device.params))
+
+
+class Builder:
+    def __init__(self, devices):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(TOP)
+        self.devices = devices
+        self.drawn = {}
+        self.rows = []
+        self.kit = None
+
+    # device cells, one per size
+    def draw(self, device):
+        model, params = device.model, device.params
+        if model.startswith("sky130_fd_pr__nfet") or model.startswith("sky130_fd_pr__pfet"):
+            w, l = value(params["w"]), value(params["l"])
+            nf = int(params.get("nf", "1"))
+            key = (model, w, l, nf)
+            if key not in self.drawn:
+                name = f"{model[14:]}_w{w:g}_l{l:g}_nf{nf}".replace(".", "p")
+                self.drawn[key] = dv.mos(self.layout, name, model, w, l, nf)
+            return self.drawn[key], dict(zip("dgsb", device.nets))
+        if model.startswith("sky130_fd_pr__res_high_po"):
+            width = float(model.rsplit("_", 1)[1].replace("p", "."))
+            length = value(params["l"])
+            segments = max(1, int(-(-length // 50)))
+            key = (model, length)
+            if key not in self.drawn:
+                name = f"res_w{width:g}_l{length:g}".replace(".", "p")
+                self.drawn[key] = dv.res_high_po(self.layout, name, width, [length / segments] * segments)
+            return self.drawn[key], {"a": device.nets[0], "b": device.nets[1]}
+        if model == "sky130_fd_pr__cap_mim_m3_1":
+            w, l = value(params["w"]), value(params["l"])
+            key = (model, w, l)
+            if key not in self.drawn:
+                self.drawn[key] = dv.cap_mim(self.layout, f"mim_w{w:g}_l{l:g}", w, l)
+            return self.drawn[key], {"t": device.nets[0], "b": device.nets[1]}
+        raise ValueError(f"{device.name}: no drawing for {model}")
+
+    def kit_cell(self, model):
+        if self.kit is None:
+            self.kit = db.Layout()
+            self.kit.read(os.path.join(KIT_HD, "gds/sky130_fd_sc_hd.gds"))
+        existing = self.layout.cell(model)
+        if existing is not None:
+            return existing
+        cell = self.layout.create_cell(model)
+        cell.copy_tree(self.kit.cell(model))
+        return cell
+
+    # rows of devices
+    def place_row(self, items, y):
+        x, pins, top = 0, [], y
+        for device in items:
+            drawn, nets = self.draw(device)
+            box = drawn.bbox
+            dx, dy = x - box.left, y - box.bottom
+            self.top.insert(db.CellInstArray(drawn.cell.cell_index(), db.Trans(dx, dy)))
+            for terminal, pin in drawn.pins.items():
+                pins.append((nets[terminal], pin.moved(dx, dy)))
+            x += box.width() + DEVICE_GAP
+            top = max(top, y + box.height())
+        return pins, x, top
+
+    def place_cells(self, items, y, ports):
+        x, pins = 0, []
+        tap = self.kit_cell("sky130_fd_sc_hd__tapvpwrvgnd_1")
+        height = 2720
+
+        def put(cell, width):
+            nonlocal x
+            self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y + 240)))
+            x += dv.nm(width)
+
+        # supply taps with the rail pins
+        pins.append(("vdd", dv.Pin(x + 230, y + 240 + height)))
+        put(tap, 0.46)
+        pins.append(("vss", dv.Pin(x + 230, y + 240)))
+        put(tap, 0.46)
+        for count, device in enumerate(items):
+            kind = device.model.replace("sky130_fd_sc_hd__", "")
+            cell = self.kit_cell(device.model)
+            for pin_name, net in zip(ports[device.model], device.nets):
+                access = CELL_PINS[kind].get(pin_name)
+                if access is None:
+                    continue
+                px, py = x + dv.nm(access[0]), y + 240 + dv.nm(access[1])
+                if len(access) == 2:
+                    dv.rect(self.top, "mcon", px - 85, py - 85, px + 85, py + 85)
+                    dv.rect(self.top, "m1", px - 130, py - 160, px + 130, py + 160)
+                pins.append((net, dv.Pin(px, py)))
+            put(cell, CELL_WIDTH[kind])
+            if count % CELLS_PER_TAP == CELLS_PER_TAP - 1:
+                put(tap, 0.46)
+        put(tap, 0.46)
+        return pins, x, y + 240 + height + 240
+
+    def route(self, ports):
+        """Stubs on met2 up to one met3 trunk a net in the channel above each row; met2 spines join channels."""
+        channels = []
+        for row in self.rows:
+            pins = [(net, pin) for net, pin in row["pins"] if net is not None]
+            xs = sorted(pin.x for _, pin in pins)
+            for a, b in zip(xs, xs[1:]):
+                if b - a < MIN_STUB_PITCH:
+                    raise ValueError(f"row {row['name']}: stubs at {a} and {b} nm are too close")
+            channels.append(pins)
+
+        # count the channels each net reaches
+        reach = {}
+        for index, pins in enumerate(channels):
+            for net, _ in pins:
+                reach.setdefault(net, set()).add(index)
+        needs_spine = {net for net, where in reach.items()
+                       if len(where) > 1 or net in ports}
+        right = max(row["right"] for row in self.rows) + CLASS_GAP
+
+        # spines: victims next to the rows, aggressors furthest out
+        def rank(net):
+            if net in VICTIMS:
+                return 0
+            return 2 if net in AGGRESSORS else 1
+        spine_x, x, last_rank = {}, right, 0
+        for net in sorted(needs_spine, key=lambda n: (rank(n), n)):
+            if rank(net) != last_rank:
+                x += CLASS_GAP
+                last_rank = rank(net)
+            spine_x[net] = x
+            x += SPINE_PITCH
+
+        track_y = {}
+        for index, (row, pins) in enumerate(zip(self.rows, channels)):
+            nets = sorted({net for net, _ in pins}, key=lambda n: (-rank(n), n))
+            base = row["top"] + 2000
+            for slot, net in enumerate(nets):
+                track_y[(index, net)] = base + slot * TRACK_PITCH
+            row["channel_top"] = base + len(nets) * TRACK_PITCH + 1200
+
+            # stubs and trunks
+            for net in nets:
+                ty = track_y[(index, net)]
+                xs = []
+                for pin_net, pin in pins:
+                    if pin_net != net:
+                        continue
+                    self.stub(pin, ty)
+                    xs.append(pin.x)
+                if net in spine_x:
+                    xs.append(spine_x[net])
+                    self.via2(spine_x[net], ty)
+                x0, x1 = min(xs), max(xs)
+                dv.rect(self.top, "m3", x0 - 200, ty - TRUNK_WIDTH // 2, x1 + 200, ty + TRUNK_WIDTH // 2)
+        for net, sx in spine_x.items():
+            ys = [track_y[(index, net)] for index in reach[net]]
+            dv.rect(self.top, "m2", sx - STUB_WIDTH // 2, min(ys) - 185, sx + STUB_WIDTH // 2, max(ys) + 185)
+
+        # port labels on the first trunk of each port
+        for net in ports:
+            if net not in reach:
+                raise ValueError(f"port {net} has no device")
+            index = min(reach[net])
+            x = spine_x[net]
+            y = track_y[(index, net)]
+            self.top.shapes(dv.layer(self.layout, "m3label")).insert(db.Text(net, x, y))
+            dv.rect(self.top, "m3pin", x - 150, y - 150, x + 150, y + 150)
+        return spine_x
+
+    def via2(self, x, y):
+        dv.rect(self.top, "via2", x - 100, y - 100, x + 100, y + 100)
+        dv.rect(self.top, "m2", x - 140, y - 185, x + 140, y + 185)
+        dv.rect(self.top, "m3", x - 165, y - 165, x + 165, y + 165)
+
+    def stub(self, pin, y):
+        x = pin.x
+        if pin.layer == "m1":
+            dv.rect(self.top, "via", pin.x - 75, pin.y - 75, pin.x + 75, pin.y + 75)
+            dv.rect(self.top, "m2", x - 130, pin.y - 160, x + 130, pin.y + 160)
+        else:
+            self.via2(x, pin.y)
+        dv.rect(self.top, "m2", x - STUB_WIDTH // 2, pin.y, x + STUB_WIDTH // 2, y)
+        self.via2(x, y)
+
+
+def arrange(devices, floorplan):
+    """Rows of devices in floorplan order; every device lands in exactly one row."""
+    remaining = list(devices)
+    blocks = []
+    for block, entries in floorplan:
+        items, kind_of_block = [], "devices"
+        for kind, patterns in entries:
+            groups = []
+            for pattern in patterns:
+                group = [d for d in remaining if fnmatch.fnmatchcase(d.name, pattern)]
+                is_cell = [d.model.startswith("sky130_fd_sc_hd__") for d in group]
+                group = [d for d, cell in zip(group, is_cell) if cell == (kind == "cells")]
+                remaining = [d for d in remaining if d not in group]
+                units = []
+                for device in group:
+                    units += split_units(device, SPLIT[device.name]) if device.name in SPLIT else [device]
+                groups.append(units)
+            if kind == "cells":
+                kind_of_block = "cells"
+                items += [d for g in groups for d in g]
+            elif kind == "centroid" and groups and all(groups):
+                if len(groups) == 2 and len(groups[0]) == len(groups[1]):
+                    order = alternate(groups[0], groups[1])
+                else:
+                    order = centroid_order(groups)
+                items += order
+                kind_of_block = "matched"
+            else:
+                items += [d for g in groups for d in g]
+        blocks.append((block, kind_of_block, items))
+    if remaining:
+        names = ", ".join(d.name for d in remaining)
+        blocks.append(("spare", "devices", remaining))
+        print(f"placing devices that the floorplan does not name: {names}")
+    return blocks
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("-o", "--output", default=os.path.join(ROOT, "build/layout/ctdsm_core.gds"))
+    args = parser.parse_args()
+
+    # read the schematic
+    subcircuits = read_spice([os.path.join(ROOT, "circuits", name) for name in SCHEMATIC])
+    ports = subcircuits[TOP][0]
+    ideal = []
+    devices = flatten(subcircuits, TOP, ideal=ideal)
+    if ideal:
+        print(f"not drawn, ideal elements of the schematic: {', '.join(ideal)}")
+    print(f"read {len(devices)} devices of {TOP}")
+
+    builder = Builder(devices)
+    kit_ports = kit_cell_ports()
+    y = 0
+    for block, kind, items in arrange(devices, FLOORPLAN):
+        if not items:
+            continue
+
+        # wrap long rows, matched arrays in equal parts with their own dummies
+        rows, current, width = [], [], 0
+        if kind == "matched":
+            total = sum(builder.draw(d)[0].bbox.width() + DEVICE_GAP for d in items)
+            parts = -(-total // ROW_WIDTH)
+            size = -(-len(items) // parts)
+            count = DUMMIES.get(block, 0)
+            for start in range(0, len(items), size):
+                chunk = items[start:start + size]
+                rows.append([dummy_of(chunk[0], f"{start}l{i}") for i in range(count)] + chunk
+                            + [dummy_of(chunk[-1], f"{start}r{i}") for i in range(count)])
+            items = []
+        for device in items:
+            if kind == "cells":
+                size = dv.nm(CELL_WIDTH[device.model.replace("sky130_fd_sc_hd__", "")])
+            else:
+                size = builder.draw(device)[0].bbox.width() + DEVICE_GAP
+            if current and width + size > ROW_WIDTH:
+                rows.append(current)
+                current, width = [], 0
+            current.append(device)
+            width += size
+        if current:
+            rows.append(current)
+
+        for part, row_items in enumerate(rows):
+            if kind == "cells":
+                pins, right, top = builder.place_cells(row_items, y, kit_ports)
+            else:
+                pins, right, top = builder.place_row(row_items, y)
+            builder.rows.append({"name": f"{block}{part}", "pins": pins, "right": right, "top": top})
+            # the channel height is known once the row's nets are
+            nets = {net for net, _ in pins}
+            y = top + 2000 + len(nets) * TRACK_PITCH + 1200 + 1500
+            print(f"row {block}{part}: {len(row_items)} items, {right / 1000:.1f} um wide")
+
+    builder.route(ports)
+    box = builder.top.bbox()
+    os.makedirs(os.path.dirname(args.output), exist_ok=True)
+    builder.layout.write(args.output)
+    print(f"wrote {args.output}: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um, "
+          f"{box.width() * box.height() / 1e6:.0f} um2")
+
+
+if __name__ == "__main__":
+    main()
