@@ -352,8 +352,10 @@ class Builder:
                 if net in spine_x:
                     xs.append(spine_x[net])
                     self.via2(spine_x[net], ty)
-                x0, x1 = min(xs), max(xs)
-                dv.rect(self.top, "m3", x0 - 200, ty - TRUNK_WIDTH // 2, x1 + 200, ty + TRUNK_WIDTH // 2)
+                x0, x1 = min(xs) - 200, max(xs) + 200
+                if x1 - x0 < 800:
+                    x0, x1 = x0 - 200, x1 + 200
+                dv.rect(self.top, "m3", x0, ty - TRUNK_WIDTH // 2, x1, ty + TRUNK_WIDTH // 2)
         for net, sx in spine_x.items():
             ys = [track_y[(index, net)] for index in reach[net]]
             dv.rect(self.top, "m2", sx - STUB_WIDTH // 2, min(ys) - 185, sx + STUB_WIDTH // 2, max(ys) + 185)

@@ -113,23 +113,34 @@ def mos(layout, name, model, w, l, nf):
             rect(cell, "m1", box[0], box[1], box[2], drain_y1)
     last_source = column_x(nf if nf % 2 == 0 else nf - 1)
     last_drain = column_x(nf if nf % 2 == 1 else nf - 1)
-    rect(cell, "m1", column_x(0) - 115, source_y0, last_source + 115, source_y1)
-    rect(cell, "m1", column_x(1) - 115, drain_y0, last_drain + 115, drain_y1)
+    rect(cell, "m1", column_x(0) - 215, source_y0, last_source + 215, source_y1)
+    rect(cell, "m1", column_x(1) - 215, drain_y0, last_drain + 215, drain_y1)
 
     # body tap
     tap_x0 = width + (600 if thick else 400)
     tap_x1 = tap_x0 + SD
     rect(cell, "tap", tap_x0, 0, tap_x1, finger_w)
-    tap_box = contact_column(cell, (tap_x0 + tap_x1) // 2, 0, finger_w)
+    tap_box = contact_column(cell, (tap_x0 + tap_x1) // 2, 0, finger_w, 120)
     rect(cell, "m1", tap_box[0] - 45, tap_box[1], tap_box[2] + 45, tap_box[3])
     implant_edge = width + (300 if thick else 200)
     device_implant, tap_implant = ("psdm", "nsdm") if pmos else ("nsdm", "psdm")
     rect(cell, device_implant, -125, -125, implant_edge, finger_w + 125)
     rect(cell, tap_implant, implant_edge, -125, tap_x1 + 125, finger_w + 125)
 
+    # second tap on wide devices, tied through the well only
+    left = gate_x - 200
+    if width > 10000:
+        left_x1 = gate_x - 600
+        left_x0 = left_x1 - SD
+        rect(cell, "tap", left_x0, 0, left_x1, finger_w)
+        rect(cell, "li", left_x0 + 60, 0, left_x1 - 60, finger_w)
+        cuts(cell, "licon", left_x0 + 60, 0, left_x1 - 60, finger_w, CUT, 170, 0, 120)
+        rect(cell, tap_implant, left_x0 - 125, -125, left_x1 + 125, finger_w + 125)
+        left = left_x0 - 250
+
     # wells and markers
     if pmos:
-        rect(cell, "nwell", -200, -250, tap_x1 + 250, finger_w + 250)
+        rect(cell, "nwell", min(-200, left), -250, tap_x1 + 250, finger_w + 250)
     if model.endswith("_lvt") or thick:
         rect(cell, "lvtn", SD - 180, -180, width - SD + 180, finger_w + 180)
     if thick:
@@ -145,7 +156,7 @@ def mos(layout, name, model, w, l, nf):
         "d": Pin(column_x(1), (drain_y0 + drain_y1) // 2),
         "b": Pin((tap_x0 + tap_x1) // 2, (tap_box[1] + tap_box[3]) // 2),
     }
-    bbox = db.Box(gate_x - 200, source_y0, tap_x1 + 125, drain_y1)
+    bbox = db.Box(min(gate_x - 200, left), source_y0, tap_x1 + 125, drain_y1)
     if thick:
         bbox = db.Box(gate_x - 400, -800, tap_x1 + 300, drain_y1 + 300)
     return Drawn(cell, pins, bbox)
@@ -247,7 +258,7 @@ def substrate_tap(layout, name, length):
     rect(cell, "tap", 0, 0, size, SD)
     rect(cell, "psdm", -125, -125, size + 125, SD + 125)
     rect(cell, "li", 0, 0, size, SD)
-    cuts(cell, "licon", 0, 0, size, SD, CUT, 170, 60, 60)
+    cuts(cell, "licon", 0, 0, size, SD, CUT, 170, 120, 60)
     cuts(cell, "mcon", 0, 60, size, SD - 60, CUT, 190, 60, 0)
     rect(cell, "m1", 0, -15, size, SD + 15)
     pins = {"b": Pin(size // 2, SD // 2)}
