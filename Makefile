@@ -38,7 +38,7 @@ sim: build
 test: build
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build layout
 	@set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  log=build/signoff-$$(basename $$config .toml).log; \
 	  echo "== signoff run $$config"; \
@@ -55,3 +55,17 @@ check: test signoff pending
 
 clean:
 	rm -rf build
+
+# Draw the core from the schematic files; the GDS is never committed
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CORE_SCHEMATIC := $(addprefix circuits/,ctdsm_core.spice ctdsm_int1.spice ctdsm_dac.spice ctdsm_pulse.spice)
+
+.PHONY: layout layout-png
+
+layout: build/layout/ctdsm_core.gds
+
+build/layout/ctdsm_core.gds: layout/ctdsm_core.py layout/devices.py $(CORE_SCHEMATIC)
+	$(KLAYOUT_PYTHON) layout/ctdsm_core.py -o $@
+
+layout-png: build/layout/ctdsm_core.gds layout/png.py
+	$(KLAYOUT_PYTHON) layout/png.py $< doc/ctdsm_core_layout.png

@@ -33,6 +33,9 @@ AGGRESSORS = {"clk", "up", "upb", "dn", "dnb", "dump", "dumpb", "q", "qb",
               "xpulse.pulse_any", "xpulse.clear", "xpulse.reset_b", "xpulse.detect_c"}
 VICTIMS = {"vthr", "xpulse.ramp"}
 
+# Channel order of the sensitive nodes: the ramp just above the drives, vthr on the top track
+CHANNEL_RANK = {"xpulse.ramp": 1, "vthr": 3}
+
 # Floorplan, bottom row first: (block, [(kind, patterns)])
 # kind "row" places in the given order, "centroid" interleaves the pattern groups about the middle
 FLOORPLAN = [
@@ -44,11 +47,11 @@ FLOORPLAN = [
     ("pulse_logic", [("cells", ["xpulse.*"])]),
     ("pulse_delay", [("row", ["xpulse.xmp_delay", "xpulse.xmp_delays", "xpulse.xmn_delays",
                               "xpulse.xcn_delay*", "xpulse.xmn_off*", "xpulse.xmp_off*"])]),
-    ("pulse_ramp", [("row", ["xpulse.xrn_ref", "xpulse.xmn_ref*", "xpulse.xmn_fold*",
-                             "xpulse.xrp_ref", "xpulse.xmp_ref*", "xpulse.xmp_ramp*",
+    ("pulse_ramp", [("row", ["xpulse.xmp_inthr", "xpulse.xmp_inramp", "xpulse.xmp_tail*",
+                             "xpulse.xmn_load*", "xpulse.xmn_gain", "xpulse.xmp_gain",
                              "xpulse.xcn_ramp*", "xpulse.xcp_ramp*", "xpulse.xmn_reset",
-                             "xpulse.xmp_tail*", "xpulse.xmp_in*", "xpulse.xmn_load*",
-                             "xpulse.xmn_gain", "xpulse.xmp_gain"])]),
+                             "xpulse.xmp_ramp*", "xpulse.xmp_ref*", "xpulse.xrp_ref",
+                             "xpulse.xmn_ref*", "xpulse.xmn_fold*", "xpulse.xrn_ref"])]),
     ("int1_pair", [("centroid", ["xint1.xcore.xin_p", "xint1.xcore.xin_n"])]),
     ("int1_tail", [("row", ["xint1.xcore.xtail_*", "xint1.xcore.xib"])]),
     ("int1_res", [("centroid", ["xint1.xcore.xrd_p", "xint1.xcore.xrd_n"])]),
@@ -319,13 +322,17 @@ class Builder:
                        if len(where) > 1 or net in ports}
         right = max(row["right"] for row in self.rows) + CLASS_GAP
 
-        # spines: victims next to the rows, aggressors furthest out
+        # spines: sensitive nets on the left, clock and drives furthest out on the right
         def rank(net):
             if net in VICTIMS:
                 return 0
             return 2 if net in AGGRESSORS else 1
-        spine_x, x, last_rank = {}, right, 0
+        spine_x, left, x, last_rank = {}, -CLASS_GAP, right, 1
         for net in sorted(needs_spine, key=lambda n: (rank(n), n)):
+            if rank(net) == 0:
+                spine_x[net] = left
+                left -= SPINE_PITCH
+                continue
             if rank(net) != last_rank:
                 x += CLASS_GAP
                 last_rank = rank(net)
@@ -334,11 +341,17 @@ class Builder:
 
         track_y = {}
         for index, (row, pins) in enumerate(zip(self.rows, channels)):
-            nets = sorted({net for net, _ in pins}, key=lambda n: (-rank(n), n))
+            nets = sorted({net for net, _ in pins},
+                          key=lambda n: (CHANNEL_RANK.get(n, 0 if n in AGGRESSORS else 2), n))
             base = row["top"] + 2000
-            for slot, net in enumerate(nets):
+            slot = 0
+            for net in nets:
+                # two empty tracks between the drives and the rest
+                if slot and net not in AGGRESSORS and nets[0] in AGGRESSORS and slot == aggressor_count(nets):
+                    slot += 2
                 track_y[(index, net)] = base + slot * TRACK_PITCH
-            row["channel_top"] = base + len(nets) * TRACK_PITCH + 1200
+                slot += 1
+            row["channel_top"] = base + slot * TRACK_PITCH + 1200
 
             # stubs and trunks
             for net in nets:
@@ -356,9 +369,12 @@ class Builder:
                 if x1 - x0 < 800:
                     x0, x1 = x0 - 200, x1 + 200
                 dv.rect(self.top, "m3", x0, ty - TRUNK_WIDTH // 2, x1, ty + TRUNK_WIDTH // 2)
+        # ports run up to the top edge for the level above
+        edge = self.rows[-1]["channel_top"]
         for net, sx in spine_x.items():
             ys = [track_y[(index, net)] for index in reach[net]]
-            dv.rect(self.top, "m2", sx - STUB_WIDTH // 2, min(ys) - 185, sx + STUB_WIDTH // 2, max(ys) + 185)
+            top = edge if net in ports else max(ys) + 185
+            dv.rect(self.top, "m2", sx - STUB_WIDTH // 2, min(ys) - 185, sx + STUB_WIDTH // 2, top)
 
         # port labels on the first trunk of each port
         for net in ports:
@@ -385,6 +401,15 @@ class Builder:
             self.via2(x, pin.y)
         dv.rect(self.top, "m2", x - STUB_WIDTH // 2, pin.y, x + STUB_WIDTH // 2, y)
         self.via2(x, y)
+
+
+def aggressor_count(nets):
+    return sum(1 for net in nets if net in AGGRESSORS)
+
+
+def channel_tracks(nets):
+    count = len(nets)
+    return count + 2 if 0 < aggressor_count(nets) < count else count
 
 
 def arrange(devices, floorplan):
@@ -478,7 +503,7 @@ def main():
             builder.rows.append({"name": f"{block}{part}", "pins": pins, "right": right, "top": top})
             # the channel height is known once the row's nets are
             nets = {net for net, _ in pins}
-            y = top + 2000 + len(nets) * TRACK_PITCH + 1200 + 1500
+            y = top + 2000 + channel_tracks(nets) * TRACK_PITCH + 1200 + 1500
             print(f"row {block}{part}: {len(row_items)} items, {right / 1000:.1f} um wide")
 
     builder.route(ports)
