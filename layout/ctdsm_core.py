@@ -18,7 +18,7 @@ SCHEMATIC = ["ctdsm_core.spice", "ctdsm_int1.spice", "ctdsm_dac.spice", "ctdsm_p
 TOP = "ctdsm_core"
 
 DEVICE_GAP = 1400
-ROW_WIDTH = 200000
+ROW_WIDTH = 230000
 TRACK_PITCH = 800
 TRUNK_WIDTH = 400
 STUB_WIDTH = 200
@@ -60,9 +60,11 @@ FLOORPLAN = [
     ("int1_out", [("row", ["xint1.xcore.xcp_*", "xint1.xcore.xcn_*", "xint1.xcore.xsk*",
                            "xint1.xcore.xrs_*"])]),
     ("int1_bias", [("row", ["xint1.xcore.x[!c]*", "xint1.xcore.xc[!1]*"])]),
-    ("int1_cap_a", [("row", ["xint1.xcore.xc1p_a", "xint1.xcore.xc1n_a"])]),
-    ("int1_cap_b", [("row", ["xint1.xcore.xc1n_b", "xint1.xcore.xc1p_b"])]),
+    ("int1_cap", [("centroid", ["xint1.xcore.xc1p_*", "xint1.xcore.xc1n_*"])]),
 ]
+
+# Blocks that keep a row and channel of their own
+ALONE = {"pulse_ramp", "pulse_delay"}
 
 # Matched devices drawn as several units, and the unit count of each
 SPLIT = {"xint1.xcore.xin_p": 4, "xint1.xcore.xin_n": 4,
@@ -403,6 +405,12 @@ class Builder:
         self.via2(x, y)
 
 
+def row_width(builder, kind, device):
+    if kind == "cells":
+        return dv.nm(CELL_WIDTH[device.model.replace("sky130_fd_sc_hd__", "")])
+    return builder.draw(device)[0].bbox.width() + DEVICE_GAP
+
+
 def aggressor_count(nets):
     return sum(1 for net in nets if net in AGGRESSORS)
 
@@ -466,6 +474,7 @@ def main():
     builder = Builder(devices)
     kit_ports = kit_cell_ports()
     y = 0
+    planned = []
     for block, kind, items in arrange(devices, FLOORPLAN):
         if not items:
             continue
@@ -473,7 +482,7 @@ def main():
         # wrap long rows, matched arrays in equal parts with their own dummies
         rows, current, width = [], [], 0
         if kind == "matched":
-            total = sum(builder.draw(d)[0].bbox.width() + DEVICE_GAP for d in items)
+            total = sum(row_width(builder, kind, d) for d in items)
             parts = -(-total // ROW_WIDTH)
             size = -(-len(items) // parts)
             count = DUMMIES.get(block, 0)
@@ -483,10 +492,7 @@ def main():
                             + [dummy_of(chunk[-1], f"{start}r{i}") for i in range(count)])
             items = []
         for device in items:
-            if kind == "cells":
-                size = dv.nm(CELL_WIDTH[device.model.replace("sky130_fd_sc_hd__", "")])
-            else:
-                size = builder.draw(device)[0].bbox.width() + DEVICE_GAP
+            size = row_width(builder, kind, device)
             if current and width + size > ROW_WIDTH:
                 rows.append(current)
                 current, width = [], 0
@@ -495,16 +501,33 @@ def main():
         if current:
             rows.append(current)
 
+        # short rows join an earlier row of the same block when they fit
+        family = block.split("_")[0]
         for part, row_items in enumerate(rows):
-            if kind == "cells":
-                pins, right, top = builder.place_cells(row_items, y, kit_ports)
+            size = sum(row_width(builder, kind, d) for d in row_items)
+            for row in planned:
+                if (kind != "cells" and row["kind"] != "cells" and row["family"] == family
+                        and block not in ALONE and row["block"] not in ALONE
+                        and row["width"] + size <= ROW_WIDTH):
+                    row["items"] += row_items
+                    row["width"] += size
+                    row["name"] += f"+{block}{part}"
+                    break
             else:
-                pins, right, top = builder.place_row(row_items, y)
-            builder.rows.append({"name": f"{block}{part}", "pins": pins, "right": right, "top": top})
-            # the channel height is known once the row's nets are
-            nets = {net for net, _ in pins}
-            y = top + 2000 + channel_tracks(nets) * TRACK_PITCH + 1200 + 1500
-            print(f"row {block}{part}: {len(row_items)} items, {right / 1000:.1f} um wide")
+                planned.append({"name": f"{block}{part}", "block": block, "family": family,
+                                "kind": kind, "items": row_items, "width": size})
+
+    for row in planned:
+        if row["kind"] == "cells":
+            pins, right, top = builder.place_cells(row["items"], y, kit_ports)
+        else:
+            pins, right, top = builder.place_row(row["items"], y)
+        builder.rows.append({"name": row["name"], "pins": pins, "right": right, "top": top})
+
+        # the channel height is known once the row's nets are
+        nets = {net for net, _ in pins}
+        y = top + 2000 + channel_tracks(nets) * TRACK_PITCH + 1200 + 1500
+        print(f"row {row['name']}: {len(row['items'])} items, {right / 1000:.1f} um wide")
 
     builder.route(ports)
     box = builder.top.bbox()
