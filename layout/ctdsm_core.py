@@ -95,7 +95,6 @@ class Device:
 
 
 def read_spice(paths):
-    """Subcircuits of the given files: name -> (ports, elements)."""
     lines = []
     for path in paths:
         for raw in open(path):
@@ -168,7 +167,7 @@ def split_units(device, count):
         params = dict(device.params)
         nets = device.nets
         if device.model.startswith("sky130_fd_pr__res"):
-            # resistor units in series
+            # chain resistor units in series
             params["l"] = str(value(device.params["l"]) / count)
             ends = [device.nets[0]] + [f"{device.name}.mid{i}" for i in range(count - 1)] + [device.nets[1]]
             nets = [ends[index], ends[index + 1]] + device.nets[2:]
@@ -179,7 +178,6 @@ def split_units(device, count):
 
 
 def centroid_order(groups):
-    """Interleave groups of units so that each group's centroid sits at the middle."""
     total = sum(len(g) for g in groups)
     slots = [None] * total
     ordered = sorted(groups, key=len)
@@ -194,7 +192,6 @@ def centroid_order(groups):
 
 
 def alternate(first, second):
-    """ABBA order of two unit lists of equal length."""
     order = []
     for index in range(len(first)):
         pair = (first[index], second[index])
@@ -218,7 +215,6 @@ class Builder:
         self.rows = []
         self.kit = None
 
-    # device cells, one per size
     def draw(self, device):
         model, params = device.model, device.params
         if model.startswith("sky130_fd_pr__nfet") or model.startswith("sky130_fd_pr__pfet"):
@@ -244,6 +240,11 @@ class Builder:
             if key not in self.drawn:
                 self.drawn[key] = dv.cap_mim(self.layout, f"mim_w{w:g}_l{l:g}", w, l)
             return self.drawn[key], {"t": device.nets[0], "b": device.nets[1]}
+        if model == "substrate_tap":
+            key = (model,)
+            if key not in self.drawn:
+                self.drawn[key] = dv.substrate_tap(self.layout, "substrate_tap", 10)
+            return self.drawn[key], {"b": device.nets[0]}
         raise ValueError(f"{device.name}: no drawing for {model}")
 
     def kit_cell(self, model):
@@ -257,7 +258,6 @@ class Builder:
         cell.copy_tree(self.kit.cell(model))
         return cell
 
-    # rows of devices
     def place_row(self, items, y):
         x, pins, top = 0, [], y
         for device in items:
@@ -281,7 +281,7 @@ class Builder:
             self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y + 240)))
             x += dv.nm(width)
 
-        # supply taps with the rail pins
+        # start with two taps that carry the rail pins
         pins.append(("vdd", dv.Pin(x + 230, y + 240 + height)))
         put(tap, 0.46)
         pins.append(("vss", dv.Pin(x + 230, y + 240)))
@@ -305,7 +305,6 @@ class Builder:
         return pins, x, y + 240 + height + 240
 
     def route(self, ports):
-        """Stubs on met2 up to one met3 trunk a net in the channel above each row; met2 spines join channels."""
         channels = []
         for row in self.rows:
             pins = [(net, pin) for net, pin in row["pins"] if net is not None]
@@ -315,7 +314,7 @@ class Builder:
                     raise ValueError(f"row {row['name']}: stubs at {a} and {b} nm are too close")
             channels.append(pins)
 
-        # count the channels each net reaches
+        # count the channels of each net
         reach = {}
         for index, pins in enumerate(channels):
             for net, _ in pins:
@@ -324,7 +323,9 @@ class Builder:
                        if len(where) > 1 or net in ports}
         right = max(row["right"] for row in self.rows) + CLASS_GAP
 
-        # spines: sensitive nets on the left, clock and drives furthest out on the right
+        # Put the spines of vthr and the ramp on the left side of the rows and the clock and
+        # drives furthest out on the right, because 0.5 fF from clk to vthr moves the charge per
+        # pulse by 0.8 % for a 10 % period shift.
         def rank(net):
             if net in VICTIMS:
                 return 0
@@ -348,14 +349,14 @@ class Builder:
             base = row["top"] + 2000
             slot = 0
             for net in nets:
-                # two empty tracks between the drives and the rest
+                # leave two empty tracks above the drives
                 if slot and net not in AGGRESSORS and nets[0] in AGGRESSORS and slot == aggressor_count(nets):
                     slot += 2
                 track_y[(index, net)] = base + slot * TRACK_PITCH
                 slot += 1
             row["channel_top"] = base + slot * TRACK_PITCH + 1200
 
-            # stubs and trunks
+            # draw stubs and trunks
             for net in nets:
                 ty = track_y[(index, net)]
                 xs = []
@@ -371,14 +372,14 @@ class Builder:
                 if x1 - x0 < 800:
                     x0, x1 = x0 - 200, x1 + 200
                 dv.rect(self.top, "m3", x0, ty - TRUNK_WIDTH // 2, x1, ty + TRUNK_WIDTH // 2)
-        # ports run up to the top edge for the level above
+        # run the port spines up to the top edge for the level above
         edge = self.rows[-1]["channel_top"]
         for net, sx in spine_x.items():
             ys = [track_y[(index, net)] for index in reach[net]]
             top = edge if net in ports else max(ys) + 185
             dv.rect(self.top, "m2", sx - STUB_WIDTH // 2, min(ys) - 185, sx + STUB_WIDTH // 2, top)
 
-        # port labels on the first trunk of each port
+        # label each port on its first trunk
         for net in ports:
             if net not in reach:
                 raise ValueError(f"port {net} has no device")
@@ -421,7 +422,6 @@ def channel_tracks(nets):
 
 
 def arrange(devices, floorplan):
-    """Rows of devices in floorplan order; every device lands in exactly one row."""
     remaining = list(devices)
     blocks = []
     for block, entries in floorplan:
@@ -517,6 +517,12 @@ def main():
                 planned.append({"name": f"{block}{part}", "block": block, "family": family,
                                 "kind": kind, "items": row_items, "width": size})
 
+    # tie the substrate beside the resistors and capacitors
+    for row in planned:
+        passive = [d for d in row["items"] if d.model.startswith(("sky130_fd_pr__res", "sky130_fd_pr__cap"))]
+        if passive and row["kind"] != "cells":
+            row["items"].append(Device(f"tap.{row['name']}", "substrate_tap", ["vss"], {}))
+
     for row in planned:
         if row["kind"] == "cells":
             pins, right, top = builder.place_cells(row["items"], y, kit_ports)
@@ -524,7 +530,7 @@ def main():
             pins, right, top = builder.place_row(row["items"], y)
         builder.rows.append({"name": row["name"], "pins": pins, "right": right, "top": top})
 
-        # the channel height is known once the row's nets are
+        # leave room for the channel above
         nets = {net for net, _ in pins}
         y = top + 2000 + channel_tracks(nets) * TRACK_PITCH + 1200 + 1500
         print(f"row {row['name']}: {len(row['items'])} items, {right / 1000:.1f} um wide")

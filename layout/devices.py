@@ -16,8 +16,6 @@ CUT = 170
 
 
 class Pin:
-    """Stub access point of one terminal: x, y in nm and the metal it sits on."""
-
     def __init__(self, x, y, layer="m1"):
         self.x, self.y, self.layer = x, y, layer
 
@@ -26,8 +24,6 @@ class Pin:
 
 
 class Drawn:
-    """A drawn cell with its terminal pins and outline."""
-
     def __init__(self, cell, pins, bbox):
         self.cell, self.pins, self.bbox = cell, pins, bbox
 
@@ -47,7 +43,6 @@ def rect(cell, name, x0, y0, x1, y1):
 
 
 def cuts(cell, name, x0, y0, x1, y1, size, space, margin_x, margin_y):
-    """Array of square cuts centred in a box, at least one."""
     pitch = size + space
     count_x = max(1, (x1 - x0 - 2 * margin_x + space) // pitch)
     count_y = max(1, (y1 - y0 - 2 * margin_y + space) // pitch)
@@ -62,7 +57,6 @@ def cuts(cell, name, x0, y0, x1, y1, size, space, margin_x, margin_y):
 
 
 def contact_column(cell, xc, y0, y1, diff_margin=60):
-    """Licon, li, mcon and met1 over one diffusion column; returns the met1 box."""
     rect(cell, "li", xc - 85, y0 + diff_margin - 80, xc + 85, y1 - diff_margin + 80)
     cuts(cell, "licon", xc - 85, y0, xc + 85, y1, CUT, 170, 0, diff_margin)
     height = max(y1 - y0, 320)
@@ -73,7 +67,6 @@ def contact_column(cell, xc, y0, y1, diff_margin=60):
 
 
 def mos(layout, name, model, w, l, nf):
-    """Multi-finger MOSFET with its own body tap; pins d, g, s, b on met1."""
     cell = layout.create_cell(name)
     finger_w = nm(w / nf)
     length = nm(l)
@@ -84,7 +77,7 @@ def mos(layout, name, model, w, l, nf):
     def column_x(index):
         return SD // 2 + index * (SD + length)
 
-    # diffusion and fingers
+    # draw diffusion and fingers
     rect(cell, "diff", 0, 0, width, finger_w)
     strap_y0, strap_y1 = finger_w + 200, finger_w + 500
     for f in range(nf):
@@ -93,7 +86,7 @@ def mos(layout, name, model, w, l, nf):
     gate_x = -400
     rect(cell, "poly", gate_x - 165, strap_y0, SD + (nf - 1) * (SD + length) + length, strap_y1)
 
-    # gate contact
+    # contact the gate strap
     gate_y = (strap_y0 + strap_y1) // 2
     rect(cell, "licon", gate_x - 85, gate_y - 85, gate_x + 85, gate_y + 85)
     rect(cell, "npc", gate_x - 185, gate_y - 185, gate_x + 185, gate_y + 185)
@@ -101,7 +94,7 @@ def mos(layout, name, model, w, l, nf):
     rect(cell, "mcon", gate_x - 85, gate_y - 85, gate_x + 85, gate_y + 85)
     rect(cell, "m1", gate_x - 160, gate_y - 160, gate_x + 160, gate_y + 160)
 
-    # source and drain columns into straps
+    # join sources below and drains above
     source_y0, source_y1 = -600, -300
     drain_y0, drain_y1 = finger_w + 700, finger_w + 1000
     for index in range(nf + 1):
@@ -116,7 +109,7 @@ def mos(layout, name, model, w, l, nf):
     rect(cell, "m1", column_x(0) - 215, source_y0, last_source + 215, source_y1)
     rect(cell, "m1", column_x(1) - 215, drain_y0, last_drain + 215, drain_y1)
 
-    # body tap
+    # add the body tap
     tap_x0 = width + (600 if thick else 400)
     tap_x1 = tap_x0 + SD
     rect(cell, "tap", tap_x0, 0, tap_x1, finger_w)
@@ -127,7 +120,8 @@ def mos(layout, name, model, w, l, nf):
     rect(cell, device_implant, -125, -125, implant_edge, finger_w + 125)
     rect(cell, tap_implant, implant_edge, -125, tap_x1 + 125, finger_w + 125)
 
-    # second tap on wide devices, tied through the well only
+    # Add a tap on the far side of wide devices, because LU.2 and LU.3 want every diffusion
+    # within 15 um of a tap. It is tied through the well or substrate only.
     left = gate_x - 200
     if width > 10000:
         left_x1 = gate_x - 600
@@ -138,7 +132,7 @@ def mos(layout, name, model, w, l, nf):
         rect(cell, tap_implant, left_x0 - 125, -125, left_x1 + 125, finger_w + 125)
         left = left_x0 - 250
 
-    # wells and markers
+    # add wells and markers
     if pmos:
         rect(cell, "nwell", min(-200, left), -250, tap_x1 + 250, finger_w + 250)
     if model.endswith("_lvt") or thick:
@@ -163,7 +157,8 @@ def mos(layout, name, model, w, l, nf):
 
 
 def res_high_po(layout, name, w, lengths):
-    """Series chain of straight res_high_po segments under one marker; pins a and b on met1."""
+    # Long resistors are drawn as straight segments in series, because netgen merges series
+    # resistors while a bent one reads wider than its schematic.
     cell = layout.create_cell(name)
     width = nm(w)
     head = 2080
@@ -180,7 +175,7 @@ def res_high_po(layout, name, w, lengths):
         rect(cell, "poly", x0, 0, x0 + width, y_top)
         rect(cell, "polyres", x0, head, x0 + width, head + body)
         for y0 in (0, head + body):
-            # slotted contacts in each head
+            # cut slotted contacts in each head
             if slots == 1:
                 centres = [x0 + width // 2]
             else:
@@ -196,7 +191,7 @@ def res_high_po(layout, name, w, lengths):
             if slots == 2:
                 rect(cell, "m1", x0 + 50, y0 + 30, x0 + width - 50, y0 + head - 30)
 
-    # jumpers between segments
+    # link the segments
     for index in range(len(lengths) - 1):
         x0 = index * pitch + width // 2
         if index % 2 == 0:
@@ -206,14 +201,14 @@ def res_high_po(layout, name, w, lengths):
         else:
             rect(cell, "m1", x0, 30, x0 + pitch, 350)
 
-    # markers over the whole chain
+    # cover the chain with its markers
     span = (len(lengths) - 1) * pitch + width
     margin = max(200, (1270 - width) // 2)
     rect(cell, "rpm", -margin, -200, span + margin, top + 200)
     rect(cell, "psdm", -margin, -200, span + margin, top + 200)
     rect(cell, "npc", -95, -95, span + 95, top + 95)
 
-    # end pins, the first one moved aside from the chain
+    # move the first end pin aside so that both stubs run clear
     xa = width // 2
     rect(cell, "m1", -margin - 700, 30, xa + 160, 350)
     last = len(lengths) - 1
@@ -229,7 +224,6 @@ def res_high_po(layout, name, w, lengths):
 
 
 def cap_mim(layout, name, w, l):
-    """MIM capacitor; top plate pin t and bottom plate pin b, both on met3."""
     cell = layout.create_cell(name)
     width, height = nm(w), nm(l)
     rect(cell, "capm", 0, 0, width, height)
@@ -237,7 +231,8 @@ def cap_mim(layout, name, w, l):
     cuts(cell, "via3", 195, 195, width - 195, height - 195, 200, 200, 200, 200)
     rect(cell, "m3", -200, -200, width + 200, height + 200)
 
-    # top plate brought out on met4 to a met3 pad beside the bottom plate
+    # Bring the top plate out on met4 to a met3 pad 1.8 um from the bottom plate, to keep
+    # capm.2b and capm.11.
     pad_x0 = width + 2000
     rect(cell, "m4", width - 1000, height - 1400, pad_x0 + 800, height - 400)
     rect(cell, "m3", pad_x0, height - 1400, pad_x0 + 800, height - 400)
@@ -252,7 +247,6 @@ def cap_mim(layout, name, w, l):
 
 
 def substrate_tap(layout, name, length):
-    """Horizontal substrate tap strip with its met1 rail; pin b at the middle."""
     cell = layout.create_cell(name)
     size = nm(length)
     rect(cell, "tap", 0, 0, size, SD)
