@@ -23,6 +23,7 @@ TRACK_PITCH = 800
 TRUNK_WIDTH = 400
 STUB_WIDTH = 200
 MIN_STUB_PITCH = 400
+MAX_DIFFUSION = 26
 SPINE_PITCH = 800
 CLASS_GAP = 6000
 
@@ -177,6 +178,18 @@ def split_units(device, count):
     return units
 
 
+def narrow(device):
+    # Split wide devices into parallel units, because LU.2 and LU.3 want every diffusion within
+    # 15 um of a tap and a device has taps at its two ends only.
+    if not device.model.startswith(("sky130_fd_pr__nfet", "sky130_fd_pr__pfet")):
+        return [device]
+    fingers, length = int(device.params.get("nf", "1")), value(device.params["l"])
+    for count in range(1, fingers + 1):
+        if fingers % count == 0 and (fingers // count) * (length + 0.29) + 0.29 <= MAX_DIFFUSION:
+            return split_units(device, count) if count > 1 else [device]
+    return [device]
+
+
 def centroid_order(groups):
     total = sum(len(g) for g in groups)
     slots = [None] * total
@@ -288,6 +301,8 @@ class Builder:
         put(tap, 0.46)
         for count, device in enumerate(items):
             kind = device.model.replace("sky130_fd_sc_hd__", "")
+            if kind not in CELL_PINS:
+                raise ValueError(f"{device.name}: no pin access points for {device.model}")
             cell = self.kit_cell(device.model)
             for pin_name, net in zip(ports[device.model], device.nets):
                 access = CELL_PINS[kind].get(pin_name)
@@ -435,7 +450,8 @@ def arrange(devices, floorplan):
                 remaining = [d for d in remaining if d not in group]
                 units = []
                 for device in group:
-                    units += split_units(device, SPLIT[device.name]) if device.name in SPLIT else [device]
+                    for unit in split_units(device, SPLIT[device.name]) if device.name in SPLIT else [device]:
+                        units += narrow(unit)
                 groups.append(units)
             if kind == "cells":
                 kind_of_block = "cells"
@@ -452,7 +468,7 @@ def arrange(devices, floorplan):
         blocks.append((block, kind_of_block, items))
     if remaining:
         names = ", ".join(d.name for d in remaining)
-        blocks.append(("spare", "devices", remaining))
+        blocks.append(("spare", "devices", [u for d in remaining for u in narrow(d)]))
         print(f"placing devices that the floorplan does not name: {names}")
     return blocks
 
@@ -460,10 +476,11 @@ def arrange(devices, floorplan):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("-o", "--output", default=os.path.join(ROOT, "build/layout/ctdsm_core.gds"))
+    parser.add_argument("--circuits", default=os.path.join(ROOT, "circuits"))
     args = parser.parse_args()
 
     # read the schematic
-    subcircuits = read_spice([os.path.join(ROOT, "circuits", name) for name in SCHEMATIC])
+    subcircuits = read_spice([os.path.join(args.circuits, name) for name in SCHEMATIC])
     ports = subcircuits[TOP][0]
     ideal = []
     devices = flatten(subcircuits, TOP, ideal=ideal)

@@ -7,7 +7,7 @@ LAYERS = {
     "poly": (66, 20), "licon": (66, 44), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44),
     "m1": (68, 20), "via": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
     "via3": (70, 44), "m4": (71, 20), "capm": (89, 44), "hvi": (75, 20), "lvtn": (125, 44),
-    "hvntm": (125, 20), "native": (81, 60), "rpm": (86, 20), "polyres": (66, 13),
+    "hvntm": (125, 20), "hvtp": (78, 44), "native": (81, 60), "rpm": (86, 20), "polyres": (66, 13),
     "m1label": (68, 5), "m2label": (69, 5), "m3label": (70, 5), "m3pin": (70, 16),
 }
 
@@ -135,6 +135,8 @@ def mos(layout, name, model, w, l, nf):
     # add wells and markers
     if pmos:
         rect(cell, "nwell", min(-200, left), -250, tap_x1 + 250, finger_w + 250)
+    if model.endswith("_hvt"):
+        rect(cell, "hvtp", -200, -180, width + 200, finger_w + 180)
     if model.endswith("_lvt") or thick:
         rect(cell, "lvtn", SD - 180, -180, width - SD + 180, finger_w + 180)
     if thick:
