@@ -24,6 +24,7 @@ TRUNK_WIDTH = 400
 STUB_WIDTH = 200
 MIN_STUB_PITCH = 400
 MAX_DIFFUSION = 26
+TAP_WIDTH = 11650
 SPINE_PITCH = 800
 CLASS_GAP = 6000
 
@@ -40,8 +41,8 @@ CHANNEL_RANK = {"xpulse.ramp": 1, "vthr": 3}
 # Floorplan, bottom row first: (block, [(kind, patterns)])
 # kind "row" places in the given order, "centroid" interleaves the pattern groups about the middle
 FLOORPLAN = [
-    ("dac_n", [("centroid", ["xdac.xmn_u*", "xdac.xmn_d*", "xdac.xmn_c*"])]),
-    ("dac_p", [("centroid", ["xdac.xmp_u*", "xdac.xmp_d*"])]),
+    ("dac_n", [("centroid", ["xdac.xmn_u[0-9]*", "xdac.xmn_d[0-9]*", "xdac.xmn_c[0-9]*"])]),
+    ("dac_p", [("centroid", ["xdac.xmp_u[0-9]*", "xdac.xmp_d[0-9]*"])]),
     ("dac_misc", [("row", ["xdac.xmn_*cas", "xdac.xmp_*cas", "xdac.xms_*", "xdac.xoff_*",
                            "xdac.xmn_byp", "xdac.xmp_byp", "xdac.xcn_filt*", "xdac.xcp_filt*"])]),
     ("dac_res", [("row", ["xdac.xr*"])]),
@@ -65,7 +66,7 @@ FLOORPLAN = [
 ]
 
 # Blocks that keep a row and channel of their own
-ALONE = {"pulse_ramp", "pulse_delay"}
+ALONE = {"pulse_ramp"}
 
 # Matched devices drawn as several units, and the unit count of each
 SPLIT = {"xint1.xcore.xin_p": 4, "xint1.xcore.xin_n": 4,
@@ -198,8 +199,9 @@ def centroid_order(groups):
         count = len(group)
         wanted = [(index + 0.5) * total / count - 0.5 for index in range(count)]
         for position, unit in zip(sorted(wanted, key=lambda p: abs(p - (total - 1) / 2)), group):
-            free = sorted((abs(slot - position), slot) for slot in range(total) if slots[slot] is None)
-            slots[free[0][1]] = unit
+            free = sorted((abs(slot - position), abs(slot - (total - 1) / 2), slot)
+                          for slot in range(total) if slots[slot] is None)
+            slots[free[0][2]] = unit
     rest = iter(ordered[-1])
     return [slot if slot is not None else next(rest) for slot in slots]
 
@@ -271,8 +273,8 @@ class Builder:
         cell.copy_tree(self.kit.cell(model))
         return cell
 
-    def place_row(self, items, y):
-        x, pins, top = 0, [], y
+    def place_row(self, items, y, x=0):
+        pins, top = [], y
         for device in items:
             drawn, nets = self.draw(device)
             box = drawn.bbox
@@ -317,7 +319,7 @@ class Builder:
             if count % CELLS_PER_TAP == CELLS_PER_TAP - 1:
                 put(tap, 0.46)
         put(tap, 0.46)
-        return pins, x, y + 240 + height + 240
+        return pins, x + 190, y + 240 + height + 240
 
     def route(self, ports):
         channels = []
@@ -422,9 +424,13 @@ class Builder:
 
 
 def row_width(builder, kind, device):
-    if kind == "cells":
+    if device.model.startswith("sky130_fd_sc_hd__"):
         return dv.nm(CELL_WIDTH[device.model.replace("sky130_fd_sc_hd__", "")])
     return builder.draw(device)[0].bbox.width() + DEVICE_GAP
+
+
+def passive(items):
+    return any(d.model.startswith(("sky130_fd_pr__res", "sky130_fd_pr__cap")) for d in items)
 
 
 def aggressor_count(nets):
@@ -523,9 +529,9 @@ def main():
         for part, row_items in enumerate(rows):
             size = sum(row_width(builder, kind, d) for d in row_items)
             for row in planned:
-                if (kind != "cells" and row["kind"] != "cells" and row["family"] == family
-                        and block not in ALONE and row["block"] not in ALONE
-                        and row["width"] + size <= ROW_WIDTH):
+                tap = TAP_WIDTH if passive(row_items) and not passive(row["items"]) else 0
+                if (row["family"] == family and block not in ALONE and row["block"] not in ALONE
+                        and row["width"] + size + tap <= ROW_WIDTH):
                     row["items"] += row_items
                     row["width"] += size
                     row["name"] += f"+{block}{part}"
@@ -536,15 +542,20 @@ def main():
 
     # tie the substrate beside the resistors and capacitors
     for row in planned:
-        passive = [d for d in row["items"] if d.model.startswith(("sky130_fd_pr__res", "sky130_fd_pr__cap"))]
-        if passive and row["kind"] != "cells":
+        if passive(row["items"]):
             row["items"].append(Device(f"tap.{row['name']}", "substrate_tap", ["vss"], {}))
 
     for row in planned:
-        if row["kind"] == "cells":
-            pins, right, top = builder.place_cells(row["items"], y, kit_ports)
-        else:
-            pins, right, top = builder.place_row(row["items"], y)
+        cells = [d for d in row["items"] if d.model.startswith("sky130_fd_sc_hd__")]
+        others = [d for d in row["items"] if d not in cells]
+        pins, right, top = [], 0, y
+        if cells:
+            pins, right, top = builder.place_cells(cells, y, kit_ports)
+            right += DEVICE_GAP
+        if others:
+            more, right, device_top = builder.place_row(others, y, right)
+            pins += more
+            top = max(top, device_top)
         builder.rows.append({"name": row["name"], "pins": pins, "right": right, "top": top})
 
         # leave room for the channel above

@@ -122,7 +122,7 @@ def mos(layout, name, model, w, l, nf):
 
     # Add a tap on the far side of wide devices, because LU.2 and LU.3 want every diffusion
     # within 15 um of a tap. It is tied through the well or substrate only.
-    left = gate_x - 200
+    left, well_left = gate_x - 200, -200
     if width > 10000:
         left_x1 = gate_x - 600
         left_x0 = left_x1 - SD
@@ -130,11 +130,11 @@ def mos(layout, name, model, w, l, nf):
         rect(cell, "li", left_x0 + 60, 0, left_x1 - 60, finger_w)
         cuts(cell, "licon", left_x0 + 60, 0, left_x1 - 60, finger_w, CUT, 170, 0, 120)
         rect(cell, tap_implant, left_x0 - 125, -125, left_x1 + 125, finger_w + 125)
-        left = left_x0 - 250
+        left = well_left = left_x0 - 250
 
     # add wells and markers
     if pmos:
-        rect(cell, "nwell", min(-200, left), -250, tap_x1 + 250, finger_w + 250)
+        rect(cell, "nwell", well_left, -250, tap_x1 + 250, finger_w + 250)
     if model.endswith("_hvt"):
         rect(cell, "hvtp", -200, -180, width + 200, finger_w + 180)
     if model.endswith("_lvt") or thick:
@@ -152,7 +152,7 @@ def mos(layout, name, model, w, l, nf):
         "d": Pin(column_x(1), (drain_y0 + drain_y1) // 2),
         "b": Pin((tap_x0 + tap_x1) // 2, (tap_box[1] + tap_box[3]) // 2),
     }
-    bbox = db.Box(min(gate_x - 200, left), source_y0, tap_x1 + 125, drain_y1)
+    bbox = db.Box(left, source_y0, tap_x1 + (250 if pmos else 125), drain_y1)
     if thick:
         bbox = db.Box(gate_x - 400, -800, tap_x1 + 300, drain_y1 + 300)
     return Drawn(cell, pins, bbox)

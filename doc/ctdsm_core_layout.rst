@@ -1,0 +1,90 @@
+Core layout
+===========
+
+The core (``ctdsm_core``: first integrator, feedback DAC and pulse generator) is drawn by
+``layout/ctdsm_core.py`` with ``klayout.db``. The script reads every device's type, size and nets from
+the schematic files when it runs, so a change of size or a new device in a schematic needs no edit of
+the script. The floorplan, the matched groups and the routing are the script's own.
+
+.. image:: ctdsm_core_layout.png
+   :width: 50%
+
+Building
+--------
+
+You draw the core and its picture with::
+
+   make layout        # build/layout/ctdsm_core.gds
+   make layout-png    # doc/ctdsm_core_layout.png
+
+The GDS is never committed. ``signoff extract signoff/ctdsm_core.toml ctdsm_core`` extracts it with
+Magic and runs the LVS match in seconds, which is the quickest check after a change.
+
+Devices
+-------
+
+``layout/devices.py`` draws every device that the core uses, with the layers and enclosures of the
+kit's Magic generators:
+
+========================  =========================================================================
+Device                    Drawing
+========================  =========================================================================
+nfet_01v8, pfet_01v8      fingers with 0.29 um source and drain, gate strap above, own body tap
+pfet_01v8_lvt             as above, with lvtn over the gates
+nfet_03v3_nvt             as above, with hvi, hvntm, lvtn and the lvNative marker
+res_high_po (0.35, 1.41)  straight segments of at most 50 um in series under one rpm marker
+cap_mim_m3_1              met3 bottom plate, top plate brought out on met4 to a met3 pad
+substrate tap             tap strip with its met1 rail, beside resistor and capacitor rows
+========================  =========================================================================
+
+A device whose diffusion would be wider than 26 um is split into parallel units, and a device wider
+than 10 um gets a second tap at its far end, so that every diffusion lies within 15 um of a tap.
+Netgen merges the units and the series resistor segments, so LVS compares them with the schematic's
+single device.
+
+Floorplan
+---------
+
+The devices are placed in rows, bottom to top:
+
+======================  =====================================================================
+Row                     Contents
+======================  =====================================================================
+DAC NMOS                sink, diode and copy units interleaved, 2 dummies each end
+DAC PMOS                source and diode units interleaved, 2 dummies each end, DAC resistors
+DAC other               cascodes, steering switches, line filters, power-down clamps
+pulse logic             kit cells between tap cells
+td1 delay               td1 ramp source, switches and capacitors
+td2 ramp                detector, ramp capacitors, ramp sources and their bias, kept together
+int1 pair               input pair in ABBA units with dummies, tails, degeneration resistors
+                        (ABBA, one dummy each end), averaging resistors
+int1 folding sources    ABBA units in two rows, one dummy each end of each row
+int1 output and bias    cascodes, sinks, reset switches, bias and common-mode devices
+int1 capacitors         the four integration capacitors in ABBA order
+======================  =====================================================================
+
+A device that the floorplan does not name is placed in a spare row at the top, and the script
+reports it.
+
+Routing
+-------
+
+Every terminal has a met2 stub that rises to the channel above its row, where each net has one
+met3 trunk. Nets that reach more than one channel, and every port, are joined by vertical met2
+spines beside the rows. The port spines run up to the top edge for the level above, and each port is
+labelled on its first trunk. Met3 and met4 over the capacitors carry no routing.
+
+The clock and the pulse drives (``clk``, ``up``, ``upb``, ``dn``, ``dnb``, ``dump``, ``dumpb`` and the
+pulse generator's internal logic nets) take the lowest tracks of a channel, with two empty tracks
+above them. The ramp node follows, and ``vthr`` takes the top track. The spine of ``vthr`` is on the
+left side of the rows, away from every other spine, because 0.5 fF from ``clk`` to ``vthr`` moves the
+charge per pulse by 0.8 % for a 10 % period shift, against a limit of 0.5 %.
+
+Sign-off
+--------
+
+``signoff/ctdsm_core.toml`` (kind analog) checks DRC, LVS and capacitance extraction of the core, and
+holds one row on the extracted core. Its bench ``benches/core_charge.sp`` runs the core fed by
+``ctdsm_bias`` and takes the charge per pulse from the step of the differential integrator output,
+averaged over two up and two down pulses. The planted fault ``tests/faults/clk_beside_vthr.patch``
+draws the ``clk`` spine beside the ``vthr`` spine, and the row must fail with it.
