@@ -340,12 +340,14 @@ class Builder:
                        if len(where) > 1 or net in ports}
         right = max(row["right"] for row in self.rows) + CLASS_GAP
 
-        # Put the spines of vthr and the ramp on the left side of the rows and the clock and
-        # drives furthest out on the right, because 0.5 fF from clk to vthr moves the charge per
-        # pulse by 0.8 % for a 10 % period shift.
+        # Put the spines of vthr and the ramp on the left side of the rows, and the drives and
+        # then clk furthest out on the right, because 0.5 fF from clk to vthr moves the charge
+        # per pulse by 0.8 % for a 10 % period shift. clk is kept apart from the drives as well.
         def rank(net):
             if net in VICTIMS:
                 return 0
+            if net == "clk":
+                return 3
             return 2 if net in AGGRESSORS else 1
         spine_x, left, x, last_rank = {}, -CLASS_GAP, right, 1
         for net in sorted(needs_spine, key=lambda n: (rank(n), n)):
@@ -362,12 +364,12 @@ class Builder:
         track_y = {}
         for index, (row, pins) in enumerate(zip(self.rows, channels)):
             nets = sorted({net for net, _ in pins},
-                          key=lambda n: (CHANNEL_RANK.get(n, 0 if n in AGGRESSORS else 2), n))
+                          key=lambda n: (isolation(n), CHANNEL_RANK.get(n, 0 if n in AGGRESSORS else 2), n))
             base = row["top"] + 2000
             slot = 0
-            for net in nets:
-                # leave two empty tracks above the drives
-                if slot and net not in AGGRESSORS and nets[0] in AGGRESSORS and slot == aggressor_count(nets):
+            for position, net in enumerate(nets):
+                # leave two empty tracks above clk and above the drives
+                if position and isolation(net) != isolation(nets[position - 1]):
                     slot += 2
                 track_y[(index, net)] = base + slot * TRACK_PITCH
                 slot += 1
@@ -433,13 +435,17 @@ def passive(items):
     return any(d.model.startswith(("sky130_fd_pr__res", "sky130_fd_pr__cap")) for d in items)
 
 
-def aggressor_count(nets):
-    return sum(1 for net in nets if net in AGGRESSORS)
+def isolation(net):
+    # clk, then vss as a shield, then the drives, then the rest
+    if net == "clk":
+        return 0
+    if net == "vss":
+        return 1
+    return 2 if net in AGGRESSORS else 3
 
 
 def channel_tracks(nets):
-    count = len(nets)
-    return count + 2 if 0 < aggressor_count(nets) < count else count
+    return len(nets) + 2 * (len({isolation(net) for net in nets}) - 1)
 
 
 def arrange(devices, floorplan):
