@@ -74,11 +74,13 @@ met3 trunk. Nets that reach more than one channel, and every port, are joined by
 spines beside the rows. The port spines run up to the top edge for the level above, and each port is
 labelled on its first trunk. Met3 and met4 over the capacitors carry no routing.
 
-The clock and the pulse drives (``clk``, ``up``, ``upb``, ``dn``, ``dnb``, ``dump``, ``dumpb`` and the
-pulse generator's internal logic nets) take the lowest tracks of a channel, with two empty tracks
-above them. The ramp node follows, and ``vthr`` takes the top track. The spine of ``vthr`` is on the
-left side of the rows, away from every other spine, because 0.5 fF from ``clk`` to ``vthr`` moves the
-charge per pulse by 0.8 % for a 10 % period shift, against a limit of 0.5 %.
+In each channel, ``clk`` takes the lowest track, followed by ``vss`` as a shield, the pulse drives
+(``up``, ``upb``, ``dn``, ``dnb``, ``dump``, ``dumpb`` and the pulse generator's internal logic
+nets), the ramp node, the other nets and ``vthr`` on the top track. Two empty tracks separate
+``clk``, the shield, the drives and the rest. The spine of ``vthr`` is on the left side of the rows,
+away from every other spine, and the ``clk`` spine is the outermost on the right. This is needed
+because 0.5 fF from ``clk`` to ``vthr`` moves the charge per pulse by 0.8 % for a 10 % period shift,
+against a limit of 0.5 %.
 
 Sign-off
 --------

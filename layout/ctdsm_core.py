@@ -436,12 +436,11 @@ def passive(items):
 
 
 def isolation(net):
-    # clk, then vss as a shield, then the drives, then the rest
-    if net == "clk":
-        return 0
-    if net == "vss":
-        return 1
-    return 2 if net in AGGRESSORS else 3
+    # clk, vss as a shield, the drives, vdd as a shield, then the rest
+    order = {"clk": 0, "vss": 1, "vdd": 3}
+    if net in order:
+        return order[net]
+    return 2 if net in AGGRESSORS else 4
 
 
 def channel_tracks(nets):
