@@ -436,7 +436,8 @@ def passive(items):
 
 
 def isolation(net):
-    # clk, vss as a shield, the drives, vdd as a shield, then the rest
+    # Order the tracks clk, vss, drives, vdd, then the rest, because the trunks of a channel run
+    # side by side to their spines and the supplies must shield the drives from the bias nodes.
     order = {"clk": 0, "vss": 1, "vdd": 3}
     if net in order:
         return order[net]
