@@ -29,10 +29,9 @@ SPINE_PITCH = 800
 CLASS_GAP = 6000
 
 # Nets that toggle every clock cycle, and the nodes that must stay clear of them
-AGGRESSORS = {"clk", "up", "upb", "dn", "dnb", "dump", "dumpb", "q", "qb",
-              "xpulse.clock_b", "xpulse.delay_clock", "xpulse.delay_b", "xpulse.delay_ramp",
-              "xpulse.pulse", "xpulse.pulse_b", "xpulse.pulse_mid", "xpulse.pulse_late",
-              "xpulse.pulse_any", "xpulse.clear", "xpulse.reset_b", "xpulse.detect_c"}
+# Every other net on a kit cell pin joins the aggressors when the schematic is read.
+AGGRESSORS = {"clk", "up", "upb", "dn", "dnb", "dump", "dumpb", "q", "qb", "xpulse.delay_ramp"}
+STATIC = {"vdd", "vss", "pwr_on", "pwr_onb", "int_rst", "int_rstb"}
 VICTIMS = {"vthr", "xpulse.ramp"}
 
 # Channel order of the sensitive nodes: the ramp just above the drives, vthr on the top track
@@ -85,9 +84,13 @@ CELL_PINS = {
     "buf_1": {"A": (0.275, 1.17), "X": (1.205, 1.16)},
     "dfrtp_1": {"CLK": (0.265, 1.45), "D": (1.645, 0.77), "RESET_B": (7.19, 1.12, "m1"),
                 "Q": (9.005, 1.12)},
+    "and2_1": {"A": (0.30, 1.20), "B": (1.165, 1.20), "X": (2.09, 1.20)},
+    "and3_1": {"A": (0.30, 0.83), "B": (0.96, 2.21, "wide"), "C": (1.385, 1.00), "X": (2.13, 1.25)},
+    "dlygate4sd3_1": {"A": (0.35, 1.30), "X": (3.455, 1.16)},
 }
 CELL_WIDTH = {"inv_1": 1.38, "nand2_1": 1.38, "nor2_1": 1.38, "or2_1": 2.30, "buf_1": 1.38,
-              "dfrtp_1": 9.20, "tapvpwrvgnd_1": 0.46}
+              "dfrtp_1": 9.20, "and2_1": 2.30, "and3_1": 2.30, "dlygate4sd3_1": 3.68,
+              "tapvpwrvgnd_1": 0.46}
 CELLS_PER_TAP = 4
 
 
@@ -311,9 +314,11 @@ class Builder:
                 if access is None:
                     continue
                 px, py = x + dv.nm(access[0]), y + 240 + dv.nm(access[1])
-                if len(access) == 2:
+                if len(access) == 2 or access[2] == "wide":
+                    # turn the pad sideways next to a rail
+                    half_x, half_y = (160, 130) if len(access) == 3 else (130, 160)
                     dv.rect(self.top, "mcon", px - 85, py - 85, px + 85, py + 85)
-                    dv.rect(self.top, "m1", px - 130, py - 160, px + 130, py + 160)
+                    dv.rect(self.top, "m1", px - half_x, py - half_y, px + half_x, py + half_y)
                 pins.append((net, dv.Pin(px, py)))
             put(cell, CELL_WIDTH[kind])
             if count % CELLS_PER_TAP == CELLS_PER_TAP - 1:
@@ -499,6 +504,11 @@ def main():
     if ideal:
         print(f"not drawn, ideal elements of the schematic: {', '.join(ideal)}")
     print(f"read {len(devices)} devices of {TOP}")
+
+    # treat the logic nets as aggressors
+    for device in devices:
+        if device.model.startswith("sky130_fd_sc_hd__"):
+            AGGRESSORS.update(net for net in device.nets if net not in STATIC)
 
     builder = Builder(devices)
     kit_ports = kit_cell_ports()
