@@ -354,17 +354,30 @@ class Builder:
             if net == "clk":
                 return 3
             return 2 if net in AGGRESSORS else 1
-        spine_x, left, x, last_rank = {}, -CLASS_GAP, right, 1
-        for net in sorted(needs_spine, key=lambda n: (rank(n), n)):
-            if rank(net) == 0:
-                spine_x[net] = left
-                left -= SPINE_PITCH
-                continue
-            if rank(net) != last_rank:
-                x += CLASS_GAP
-                last_rank = rank(net)
-            spine_x[net] = x
-            x += SPINE_PITCH
+
+        # Take every other spine to the side nearer its pins, because a trunk across the core
+        # loads slow nodes such as the detector outputs with tens of fF.
+        def side(net):
+            if net in VICTIMS:
+                return "left"
+            if net == "clk":
+                return "right"
+            xs = [pin.x for pins in channels for pin_net, pin in pins if pin_net == net]
+            middle = sum(row["right"] for row in self.rows) / (2 * len(self.rows))
+            return "left" if sum(xs) / len(xs) < middle else "right"
+
+        spine_x = {}
+        for direction in ("left", "right"):
+            nets = sorted((n for n in needs_spine if side(n) == direction), key=lambda n: (rank(n), n))
+            x = -CLASS_GAP if direction == "left" else right
+            step = -SPINE_PITCH if direction == "left" else SPINE_PITCH
+            last_rank = rank(nets[0]) if nets else 0
+            for net in nets:
+                if rank(net) != last_rank:
+                    x += step * CLASS_GAP // SPINE_PITCH
+                    last_rank = rank(net)
+                spine_x[net] = x
+                x += step
 
         track_y = {}
         for index, (row, pins) in enumerate(zip(self.rows, channels)):
