@@ -71,18 +71,18 @@ Routing
 
 Every terminal has a met2 stub that rises to the channel above its row, where each net has one
 met3 trunk. Nets that reach more than one channel, and every port, are joined by vertical met2
-spines beside the rows. The port spines run up to the top edge for the level above, and each port is
-labelled on its first trunk. Met3 and met4 over the capacitors carry no routing.
+spines beside the rows, on the side nearer the net's pins, so that the trunks stay short. The port
+spines run up to the top edge for the level above, and each port is labelled on its first trunk.
+Met3 and met4 over the capacitors carry no routing.
 
 In each channel, ``clk`` takes the lowest track, followed by ``vss`` as a shield, the pulse drives
 (``up``, ``upb``, ``dn``, ``dnb``, ``dump``, ``dumpb`` and the pulse generator's internal logic
 nets), ``vdd`` as a second shield, and then the ramp node, the other nets and ``vthr`` on the top
-track. Two empty tracks separate each of these groups. Every trunk runs to its spine beside the
-rows, so the trunks of one channel run in parallel for most of the core's width, and without the
-shields the drives couple several femtofarads into the bias nodes above them. The spine of ``vthr``
-is on the left side of the rows, away from every other spine, and the ``clk`` spine is the outermost
-on the right. This is needed because 0.5 fF from ``clk`` to ``vthr`` moves the charge per pulse by
-0.8 % for a 10 % period shift, against a limit of 0.5 %.
+track. Two empty tracks separate each of these groups. The trunks of one channel run in parallel,
+and without the shields the drives couple several femtofarads into the bias nodes above them. The
+spine of ``vthr`` is always on the left, 6 um from any other spine, and the ``clk`` spine is always
+the outermost on the right. This is needed because 0.5 fF from ``clk`` to ``vthr`` moves the charge
+per pulse by 0.8 % for a 10 % period shift, against a limit of 0.5 %.
 
 Sign-off
 --------
