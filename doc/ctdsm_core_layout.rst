@@ -90,5 +90,28 @@ Sign-off
 ``signoff/ctdsm_core.toml`` (kind analog) checks DRC, LVS and capacitance extraction of the core, and
 holds one row on the extracted core. Its bench ``benches/core_charge.sp`` runs the core fed by
 ``ctdsm_bias`` and takes the charge per pulse from the step of the differential integrator output,
-averaged over two up and two down pulses. The planted fault ``tests/faults/clk_beside_vthr.patch``
-draws the ``clk`` spine beside the ``vthr`` spine, and the row must fail with it.
+averaged over two up and two down pulses. The layout fault ``tests/faults/clk_beside_vthr.patch``
+draws the ``clk`` spine beside the ``vthr`` spine (about 13 fF between them), and the row must fail
+with it.
+
+Note that the wiring on the detector's internal nodes (``detect_a``, ``detect_b``, ``detect_c``)
+lengthens td2, because these nodes are driven by a few microamperes. With every spine on the right,
+their trunks crossed the core and the charge per pulse rose by a third over the schematic, and the
+row failed at 0.8 %.
+
+Results
+-------
+
+The figures below are for the extracted core at the typical corner.
+
+=====================================  ==============================
+Figure                                 Value
+=====================================  ==============================
+Area                                   297.9 x 451.0 um (134,334 um2)
+DRC, KLayout deck and Magic            no violation
+LVS                                    254 devices and 19 ports match
+Wiring capacitance                     5.20 pF
+Charge shift for a 10 % period shift   0.33 % (limit 0.5 %)
+Same with the layout fault             7.1 %
+=====================================  ==============================
+
