@@ -96,8 +96,9 @@ with it.
 
 Note that the wiring on the detector's internal nodes (``detect_a``, ``detect_b``, ``detect_c``)
 lengthens td2, because these nodes are driven by a few microamperes. With every spine on the right,
-their trunks crossed the core and the charge per pulse rose by a third over the schematic, and the
-row failed at 0.8 %.
+their trunks crossed the core, the step of x1 per pulse rose from 234 mV (schematic) to 312 mV and
+the row failed at 0.8 %. With each spine on the nearer side the step is 285 mV, so the extracted
+core still gives about a fifth more charge per pulse than the schematic.
 
 Results
 -------
