@@ -56,7 +56,7 @@ check: test signoff pending
 clean:
 	rm -rf build
 
-# Draw the core from the schematic files; the GDS is never committed
+# Draw the core from the schematic files (the GDS is never committed)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORE_SCHEMATIC := $(addprefix circuits/,ctdsm_core.spice ctdsm_int1.spice ctdsm_dac.spice ctdsm_pulse.spice)
 
