@@ -113,7 +113,7 @@ DRC, KLayout deck and Magic            no violation
 LVS                                    254 devices and 19 ports match
 Wiring capacitance                     5.20 pF
 Charge shift for a 10 % period shift   0.33 % (limit 0.5 %)
-Same at ss_hot and ff_cold             0.14 % and 0.12 %
+Same at ss_hot, ss_cold and ff_cold    0.14 %, 0.03 % and 0.12 %
 Same with the layout fault             7.1 %
 =====================================  ==============================
 
