@@ -53,14 +53,18 @@ sim: build
 test: build
 	$(PYTHON) -m pytest -q tests
 
+# Run every configuration at once, because together they take longer than CI allows one after another
 signoff: build layout
-	@set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	  echo "== signoff run $$config (log build/signoff-$$(basename $$config .toml).log)"; \
+	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	done; wait
+	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  log=build/signoff-$$(basename $$config .toml).log; \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config > $$log 2>&1 || true; \
 	  cat $$log; \
-	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || exit 1; \
-	done
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "== signoff/pending"

@@ -1,5 +1,6 @@
 * ctdsm DAC charge per pulse against clock period and duty cycle
 .include circuits/ctdsm_core.spice
+.include circuits/ctdsm_bias.spice
 
 .param period=97.66n duty=0.5
 

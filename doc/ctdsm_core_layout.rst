@@ -87,33 +87,36 @@ per pulse by 0.8 % for a 10 % period shift, against a limit of 0.5 %.
 Sign-off
 --------
 
-``signoff/ctdsm_core.toml`` (kind analog) checks DRC, LVS and capacitance extraction of the core, and
-holds one row on the extracted core. Its bench ``benches/core_charge.sp`` runs the core fed by
-``ctdsm_bias`` and takes the charge per pulse from the step of the differential integrator output,
-averaged over two up and two down pulses. The layout fault ``tests/faults/clk_beside_vthr.patch``
-draws the ``clk`` spine beside the ``vthr`` spine (about 13 fF between them), and the row must fail
-with it.
+``signoff/ctdsm_core.toml`` (kind analog) checks DRC, LVS and capacitance extraction of the core, holds
+its area, and holds one row on the extracted core: the dac_charge bench, with the core fed by the
+schematic of ``ctdsm_bias``, must keep the charge per pulse within 0.5 % for a 10 % shorter and longer
+clock period. LVS compares the layout with ``circuits/ctdsm_core_lvs.spice``, the core's netlist
+without the wire estimates that ``circuits/ctdsm_core.spice`` carries for schematic simulation. The
+layout fault ``tests/faults/clk_beside_vthr.patch`` draws the ``clk`` spine beside the ``vthr`` spine
+(about 13 fF between them), and the row must fail with it.
 
 Note that the wiring on the detector's internal nodes (``detect_a``, ``detect_b``, ``detect_c``)
-lengthens td2, because these nodes are driven by a few microamperes. With every spine on the right,
-their trunks crossed the core, the step of x1 per pulse rose from 234 mV (schematic) to 312 mV and
-the row failed at 0.8 %. With each spine on the nearer side the step is 285 mV, so the extracted
-core still gives about a fifth more charge per pulse than the schematic.
+lengthens td2, because these nodes are driven by a few microamperes. The extracted core gives 1.52 pC
+a pulse at tt against 1.18 pC for the schematic, and the pulse ends only 19.5 ns before the next edge
+at 0.9 Ts at ss_cold. Until the pulse generator absorbs this, the modulator benches simulate the
+core's schematic.
 
 Results
 -------
 
-The figures below are for the extracted core at the typical corner unless a corner is named.
+The figures below come from ``signoff run signoff/ctdsm_core.toml`` on the extracted core.
 
-=====================================  ==============================
+=====================================  ==========================================
 Figure                                 Value
-=====================================  ==============================
-Area                                   297.9 x 451.0 um (134,334 um2)
+=====================================  ==========================================
+Area                                   323.9 x 927.1 um (300,257 um2)
 DRC, KLayout deck and Magic            no violation
-LVS                                    254 devices and 19 ports match
-Wiring capacitance                     5.20 pF
-Charge shift for a 10 % period shift   0.33 % (limit 0.5 %)
-Same at ss_hot, ss_cold and ff_cold    0.14 %, 0.03 % and 0.12 %
-Same with the layout fault             7.1 %
-=====================================  ==============================
+LVS                                    match
+Charge shift for a 10 % period shift   0.030 % (tt), 0.278 % (ss_hot), 0.137 %
+                                       (ss_cold), 0.177 % (ff_cold), limit 0.5 %
+Charge per pulse                       1.518 pC (tt), 1.462 to 1.544 pC elsewhere
+Pulse end to next edge at 0.9 Ts       32.2 ns (tt), 19.5 ns (ss_cold)
+=====================================  ==========================================
 
+Two rows of the drawing (about 19 devices, 292 um of row) hold devices that the floorplan does not
+place yet, because the schematics grew after the floorplan was written. The script prints them.

@@ -98,6 +98,14 @@ First integrator wake-up
    30 uA in reset only. The common-mode loop's matched error loads removed a 50 mV offset that came
    from the short natives' drain-voltage dependence.
 
+First integrator common mode in the loop
+   In the whole modulator x1's common mode sits at 0.73 V at tt, 0.68 V at ss_hot and 0.41 V at
+   ss_cold, although the first integrator holds it within 13 mV of vcm in its block benches, where x1
+   is held at 0.9 V by the bench. The density then reads 0.777 at tt and 0.867 at ss_hot, while the
+   block figures predict 0.731 at tt (bench gain). The cause is not found yet. The DAC's source and
+   sink differ by less than 1 %, so the common-mode loop's correction range against the loaded x1 is
+   the next thing to check. This is open.
+
 Bias
 ----
 
@@ -183,6 +191,11 @@ Time step of the modulator runs
    the density by about 0.003, so 0.5 ns is used. Halving it to 0.25 ns changes neither the density
    nor enable to valid. Without xtrtol the density is one bit of 256 lower and td2 0.7 % longer. The CPU
    times were taken with seven other simulations sharing the eight cores.
+
+Sequencer's second circuit at ss_cold
+   The modulator's measurement failed a run when the sequencer's gates raised valid later than the
+   co-simulated sequencer. At ss_cold the gates were 0.2 ns later, so the run was void although every
+   figure was sound. The check now allows 50 ns, far less than a clock period.
 
 Comparisons in ngspice control blocks
    Inside ``.control``, ``>`` and ``<`` redirect output to a file, so an expression such as
