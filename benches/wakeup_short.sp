@@ -10,7 +10,7 @@ vinp_source inp_s 0 1.05
 vinn_source inn_s 0 0.75
 
 .save v(clk) v(en) v(dout) v(valid) i(vsupply) v(xdut.x1p) v(xdut.x1n) v(xdut.vdump)
-+ v(xdut.xcore.up) v(xdut.xcore.dn)
++ v(xdut.xcore.up) v(xdut.xcore.dn) @m.xdut.xcore.xdac.xmp_cas.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xdac.xmn_cas.msky130_fd_pr__nfet_01v8[id]
 
 * KLU takes a fifth less time than the default solver on this circuit.
 .option klu
@@ -24,6 +24,6 @@ set wr_vecnames
 set numdgt=9
 run
 rusage time
-wrdata modulator.txt v(clk) v(en) v(dout) v(valid) i(vsupply) v(xdut.x1p) v(xdut.x1n) v(xdut.vdump) v(xdut.xcore.up) v(xdut.xcore.dn)
+wrdata modulator.txt v(clk) v(en) v(dout) v(valid) i(vsupply) v(xdut.x1p) v(xdut.x1n) v(xdut.vdump) v(xdut.xcore.up) v(xdut.xcore.dn) @m.xdut.xcore.xdac.xmp_cas.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xdac.xmn_cas.msky130_fd_pr__nfet_01v8[id]
 .endc
 .end

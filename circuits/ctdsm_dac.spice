@@ -10,20 +10,22 @@ xmn_dcas ndiode ib nd_mid vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.5 ad=0.493 as=0.
 xmn_d1 nd_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmn_d2 nd_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* NMOS line filter, bypassed in reset
+* NMOS line filter, bypassed until 0.45 us after reset
 * The filter resistance is a PMOS pseudo-resistor in weak inversion, biased by a replica 760 times wider
-* at 0.1 uA, about 400 MOhm against 9 pF (pole near 40 Hz). Only gates and PMOS terminals in a well tied
-* to ngate touch the filtered node, so no junction leakage sets its level.
-xmn_nrs1 nrep_ns1 ndiode vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.1 uA replica bias
-xmn_nrs2 nrep_n ndiode nrep_ns1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* at 0.05 uA, about 800 MOhm against 5 pF (pole near 40 Hz). Only gates and PMOS terminals in a well tied
+* to ngate touch the filtered node, so no junction leakage sets its level. One 3.4 pF capacitor, not two,
+* so that the line settles within reset.
+xmn_nrs1 nrep_ns1 ndiode vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.05 uA replica bias
+xmn_nrs2 nrep_ns2 ndiode nrep_ns1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn_nrs3 nrep_ns3 ndiode nrep_ns2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn_nrs4 nrep_n ndiode nrep_ns3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmp_nrep nrep_n nrep_n ndiode ndiode sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_nres1 ndiode nrep_n nres1 ngate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmp_nres2 nres1 nrep_n nres2 ngate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmp_nres3 nres2 nrep_n nres3 ngate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmp_nres4 nres3 nrep_n ngate ngate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_nbyp ndiode int_rstb ngate ngate sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; own well at ngate, conducts at 0.8 V
+xmp_nbyp ndiode bypass_b ngate ngate sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; own well at ngate, conducts at 0.8 V
 xcn_filt1 vss ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 3.4 pF
-xcn_filt2 vss ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * PMOS reference, fed by a copy of the NMOS diode
 xmn_c1 nc_mid ndiode vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -34,21 +36,16 @@ xmp_dcas pdiode pcas pd_mid pd_mid sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 ad=0.
 xmp_d1 pd_mid pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=7 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp_d2 pd_mid pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=7 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* PMOS line filter, bypassed in reset
-* The replica bias is drawn from pdiode and adds to the source current only, so it is kept near 0.04 uA.
-xmn_prs1 nrep_ps1 ndiode vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmn_prs2 nrep_ps2 ndiode nrep_ps1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmn_prs3 nrep_ps3 ndiode nrep_ps2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmn_prs4 nrep_ps4 ndiode nrep_ps3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmn_prs5 nrep_p ndiode nrep_ps4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_prep nrep_p nrep_p pdiode pdiode sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_pres1 pdiode nrep_p pres1 pgate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_pres2 pres1 nrep_p pres2 pgate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_pres3 pres2 nrep_p pres3 pgate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_pres4 pres3 nrep_p pgate pgate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmp_pbyp pdiode int_rstb pgate pgate sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; own well at pgate, conducts down to 0.6 V
+* PMOS line filter, bypassed until 0.45 us after reset
+* The pseudo-resistor's gate sits on pcas, 0.3 V below pdiode, which settles with the diode. A replica
+* fed by a few tens of nA took microseconds to settle and moved pgate through the channel capacitance
+* after the bypass opened.
+xmp_pres1 pdiode pcas pres1 pgate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_pres2 pres1 pcas pres2 pgate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_pres3 pres2 pcas pres3 pgate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_pres4 pres3 pcas pgate pgate sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_pbyp pdiode bypass_b pgate pgate sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; own well at pgate, conducts down to 0.6 V
 xcp_filt1 vdd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 3.4 pF
-xcp_filt2 vdd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * NMOS sink, 7 units against the 2 of the diode for 34.5 uA from 9.86 uA
 xmn_u1 nsrc ngate vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -82,6 +79,16 @@ xms_pdump vdump dump nout vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xms_nup pout up x1n vss sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xms_ndn pout dn x1p vss sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xms_ndump pout dump vdump vss sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* bypass release, 0.45 us after reset
+* The reference lines are still settling when reset falls, so the filters take their level later. The
+* hold node charges at once when reset rises and decays through the resistor after it falls.
+xhold_up hold int_rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_r hold int_rst vss sky130_fd_pr__res_high_po_0p35 l=600 ; 600 kOhm, no current outside the decay
+xhold_c vss hold vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 0.85 pF
+xhold_invp bypass_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, little current while hold passes the threshold
+xhold_invn bypass_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbyp_c vss bypass_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; slow edge, so the bypass channel empties into the diode side
 
 * power-down clamps
 * The filtered gates get no clamp of their own, to keep junctions off them. Their pseudo-resistors

@@ -98,13 +98,30 @@ First integrator wake-up
    30 uA in reset only. The common-mode loop's matched error loads removed a 50 mV offset that came
    from the short natives' drain-voltage dependence.
 
+First integrator wake-up at ss_cold
+   At ss_cold the bias input of the first integrator (about 12 pF of tail and replica gates) charged
+   from 10 uA for 1.2 us, so the folding-source gate came down only after int_rst fell, from the
+   one-finger replica alone, in about 4 us. The folds then lifted the tails' drains out of triode and
+   kicked the bias input 0.28 V high, and the fold nodes kicked the released cascode gate to 1.46 V,
+   which cut x1 off. x1's common mode reached vcm 5 us after valid. A native follower from vcm now
+   precharges the bias input during reset, and the replica boost and the cascode-gate clamp stay on
+   until 0.45 us after int_rst falls, timed by the same hold node as the DAC's filters.
+
 First integrator common mode in the loop
-   In the whole modulator x1's common mode sits at 0.73 V at tt, 0.68 V at ss_hot and 0.41 V at
-   ss_cold, although the first integrator holds it within 13 mV of vcm in its block benches, where x1
-   is held at 0.9 V by the bench. The density then reads 0.777 at tt and 0.867 at ss_hot, while the
-   block figures predict 0.731 at tt (bench gain). The cause is not found yet. The DAC's source and
-   sink differ by less than 1 %, so the common-mode loop's correction range against the loaded x1 is
-   the next thing to check. This is open.
+   In the whole modulator x1's common mode sat at 0.73 V at tt, 0.68 V at ss_hot and 0.41 V at ss_cold,
+   and the density read 0.777 at tt and 0.867 at ss_hot against 0.731 predicted by bench gain. Two
+   faults added up. The DAC's filtered PMOS line took its level at the fall of int_rst while pdiode
+   was still 75 mV high, so the source ran at 22 uA against a 32 uA sink for the rest of the run (see
+   DAC filters and wake-up). The surplus sink current pulled x1 down and drained vdump to 0.38 V,
+   because the dump buffer can source only 4 uA. The common-mode loop could not hold x1 against it,
+   because its sinks balanced at 54 times one fold finger less 27 times the error tail, which left an
+   11 uA surplus even with no DAC current, and its heavily degenerated error pair turned that into
+   120 mV. The sinks now copy the diode 27 times, the error tail is 2 I_tail / 27, and the fold
+   finger's copy has the fold's switch, degeneration with its contact ends, and cascode. The sense side
+   diode gets its own native follower, so both error drains sit within 25 mV. x1's common mode now lies
+   within 15 mV of vcm at every corner with the DAC idle (scratch loop bench). Its higher level costs
+   the DC gain at ss_hot 1.4 dB, because the fold sources have about 0.16 V across them at 1.62 V. A
+   lower cascode bias restored 51.5 dB there but took gm1_hd3 to -58.5 dBc, so it was not kept.
 
 Bias
 ----
@@ -119,6 +136,16 @@ DAC filter replica and power-down
    The operating point failed at ss_cold and ss_hot because of 0.42 by 20 um replica sinks in the DAC
    line filters, now stacks of 0.42 by 8 um devices. The replica's power-down clamp pulled pdiode down
    and turned the PMOS source on, so the bias and DAC drew 124 uA asleep. The clamp was removed.
+
+DAC filters and wake-up
+   The reference chain charges about 10 pF on ndiode and again on pdiode from 9.86 uA, after the bias
+   itself has started, and the filters took their level when int_rst fell 1.25 us after pwr_on. pgate
+   was then 75 mV off and held there by the 40 Hz pole. The PMOS line's pseudo-resistor took its gate
+   from a replica fed by 0.04 uA, which slewed for microseconds and, after the bypass opened, moved
+   pgate by 3 mV through the channel capacitance. Each line now has one 3.4 pF capacitor instead of
+   two, the NMOS replica runs at 0.05 uA to keep the pole, the PMOS pseudo-resistor's gate sits on
+   pcas, and the bypass opens 0.45 us after int_rst falls, from a node that reset charges and a
+   resistor discharges. The lines then take their level within 1 mV of the diodes.
 
 Charge per pulse under mismatch
    With the vref reference the DAC current varies by 0.74 % and the ramp current by 1.0 % (sigma), but

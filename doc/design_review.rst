@@ -155,7 +155,9 @@ are that review and the review of the changed plan that followed it.
    * - R17
      - valid rose while x1's common mode, the DAC's filtered lines and vdump were still moving.
      - high
-     - Large bias gates are driven during reset, and each bypass conducts at its node's voltage.
+     - Large bias gates are driven during reset, and each bypass conducts at its node's voltage. The
+       DAC's filters take their level 0.45 us after reset, and the PMOS line's pseudo-resistor takes its
+       gate from pcas. The source and sink are read from the DAC's cascode currents.
      - Rows x1_cm_at_valid, vdump_at_valid, dac_source_at_valid and dac_sink_at_valid (bench modulator),
        and the wakeup_short rows at 0.9 Ts and ss_cold.
    * - R18
@@ -174,7 +176,9 @@ are that review and the review of the changed plan that followed it.
      - The first integrator's common-mode loop ran out of range at ff_cold under mismatch and at the
        crossings.
      - medium
-     - Folding sources biased from the tail's own unit, with a correction range of about ±30 %.
+     - Folding sources biased from the tail's own unit, with a correction range of about ±30 %. The
+       sinks balance at exactly the fold less the tail, from a matched fold-finger copy and an error
+       tail of 2 I_tail / 27.
      - x1_cm_v of the modulator bench, the loops bench and the crossing runs.
    * - R21
      - CI took 33 to 60 minutes, most of it in the modulator runs.

@@ -11,8 +11,10 @@ from measure import sequencer, waveform
 from measure.waveform import MeasureError
 
 
+SOURCE_CURRENT = "@m.xdut.xcore.xdac.xmp_cas.msky130_fd_pr__pfet_01v8_lvt[id]"
+SINK_CURRENT = "@m.xdut.xcore.xdac.xmn_cas.msky130_fd_pr__nfet_01v8[id]"
 MODULATOR_COLUMNS = ["time", "v(clk)", "v(en)", "v(dout)", "v(valid)", "i(vsupply)", "v(xdut.x1p)", "v(xdut.x1n)",
-                     "v(xdut.vdump)", "v(xdut.xcore.up)", "v(xdut.xcore.dn)"]
+                     "v(xdut.vdump)", "v(xdut.xcore.up)", "v(xdut.xcore.dn)", SOURCE_CURRENT, SINK_CURRENT]
 
 
 def modulator_figures(table, vdd, cycles=256, compared=8):
@@ -40,10 +42,10 @@ def modulator_figures(table, vdd, cycles=256, compared=8):
     cm_shift = waveform.mean_between(time, x1_cm, *opening) - waveform.mean_between(time, x1_cm, *closing)
     dump_shift = (waveform.mean_between(time, table["v(xdut.vdump)"], *opening)
                   - waveform.mean_between(time, table["v(xdut.vdump)"], *closing))
-    charges = [waveform.dac_charges(time, table["v(xdut.x1p)"], table["v(xdut.x1n)"], table["v(xdut.xcore.up)"],
+    charges = [waveform.dac_charges(time, table[SOURCE_CURRENT], table[SINK_CURRENT], table["v(xdut.xcore.up)"],
                                     table["v(xdut.xcore.dn)"], vdd, *window) for window in (first, last)]
-    source_shift = 100 * (np.mean(charges[0][0]) / np.mean(charges[1][0]) - 1)
-    sink_shift = 100 * (np.mean(charges[0][1]) / np.mean(charges[1][1]) - 1)
+    source_shift = 100 * (charges[0][0] / charges[1][0] - 1)
+    sink_shift = 100 * (charges[0][1] / charges[1][1] - 1)
     print(f"x1_cm_at_valid_mv = {abs(cm_shift) * 1e3:.3f}")
     print(f"vdump_at_valid_mv = {abs(dump_shift) * 1e3:.3f}")
     print(f"dac_source_at_valid_pct = {abs(source_shift):.3f}")

@@ -172,35 +172,23 @@ def read_bits(time, clock, bits, edges, vdd, settle=0.5):
     return levels > vdd / 2
 
 
-def step_across(time, value, start, end, guard=1e-9, span=5e-9, points=51):
-    """Step of a node across a pulse: straight lines fitted before and after, compared at mid-pulse.
+def dac_charges(time, source_current, sink_current, up, dn, vdd, begin, end):
+    """Source and sink charge per DAC pulse over a window: mean cascode current times mean pulse width.
 
-    The lines carry away what the node does outside the pulse, so only the pulse's own charge remains.
+    The cascodes carry their current all the time, to x1 during a pulse and to vdump outside it, so
+    their mean over the window is the current of each pulse without the common-mode motion of x1.
     """
-    middle = (start + end) / 2
-    levels = []
-    for left, right in ((start - guard - span, start - guard), (end + guard, end + guard + span)):
-        grid = np.linspace(left, right, points)
-        slope, offset = np.polyfit(grid - middle, sample(time, value, grid), 1)
-        levels.append(offset)
-    return float(levels[1] - levels[0])
-
-
-def dac_charges(time, x1p, x1n, up, dn, vdd, begin, end):
-    """Source and sink charge of each pulse that starts between two times, as steps of x1 in volts.
-
-    The source feeds x1n during an up pulse and x1p during a dn pulse, and the sink draws from the other side.
-    """
-    source, sink = [], []
-    for drive, fed, drained in ((up, x1n, x1p), (dn, x1p, x1n)):
+    widths = []
+    for drive in (up, dn):
         starts, ends = pulses(time, drive, vdd)
-        for start, stop in zip(starts, ends):
-            if begin <= start < end:
-                source.append(step_across(time, fed, start, stop))
-                sink.append(-step_across(time, drained, start, stop))
-    if not source:
+        inside = (starts >= begin) & (starts < end)
+        widths.extend(ends[inside] - starts[inside])
+    if not widths:
         raise MeasureError("no DAC pulse in the window")
-    return np.array(source), np.array(sink)
+    width = float(np.mean(widths))
+    source = abs(mean_between(time, source_current, begin, end)) * width
+    sink = abs(mean_between(time, sink_current, begin, end)) * width
+    return source, sink
 
 
 def analysis_seconds(log_path):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import waveform
-from measure.__main__ import main, modulator_figures, overload_figures
+from measure.__main__ import SINK_CURRENT, SOURCE_CURRENT, main, modulator_figures, overload_figures
 from measure.waveform import MeasureError
 
 VDD = 1.8
@@ -103,22 +103,17 @@ def test_modulator_figures(capsys):
 
     # the source starts 2 % strong, the sink 1 % weak, x1 common mode 30 mV high, vdump 10 mV low
     settle = np.exp(-(time - 30 * PERIOD) / 2e-6)
+    scale = np.where(time > 30 * PERIOD, settle, 1.0)
     x1p = np.full_like(time, 0.9)
     x1n = np.full_like(time, 0.9)
-    for cycle, bit in enumerate(bits):
-        after = time >= cycle * PERIOD + 42e-9
-        scale = np.exp(-(cycle * PERIOD - 30 * PERIOD) / 2e-6) if cycle >= 30 else 1.0
-        source, sink = 0.1 * (1 + 0.02 * scale), 0.1 * (1 - 0.01 * scale)
-        fed, drained = (x1n, x1p) if bit else (x1p, x1n)
-        fed += np.where(after, source, 0.0)
-        drained -= np.where(after, sink, 0.0)
     offset = np.where(time > 30 * PERIOD, 0.03 * settle, 0.0)
     x1p += offset
     x1n += offset
     table = {"time": time, "v(clk)": clock, "v(en)": enable, "v(dout)": levels, "v(valid)": valid,
              "i(vsupply)": np.full_like(time, -400e-6), "v(xdut.x1p)": x1p, "v(xdut.x1n)": x1n,
              "v(xdut.vdump)": 0.9 - np.where(time > 30 * PERIOD, 0.01 * settle, 0.0),
-             "v(xdut.xcore.up)": up, "v(xdut.xcore.dn)": dn}
+             "v(xdut.xcore.up)": up, "v(xdut.xcore.dn)": dn,
+             SOURCE_CURRENT: 34e-6 * (1 + 0.02 * scale), SINK_CURRENT: -30e-6 * (1 - 0.01 * scale)}
     start, stop, valid_time, missing = modulator_figures(table, VDD, cycles=200)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["ones_density"]) == pytest.approx(0.75)
@@ -126,7 +121,7 @@ def test_modulator_figures(capsys):
     assert float(printed["enable_to_valid_us"]) == pytest.approx(29.5 * 0.1 - 1.0, abs=1e-3)
     assert float(printed["pulse_width_min_ns"]) == pytest.approx(34.0, abs=0.3)
     assert float(printed["vdump_at_valid_mv"]) == pytest.approx(10 * 0.95, rel=0.05)
-    opening = np.exp(-np.arange(8) * PERIOD / 2e-6).mean()
+    opening = 2e-6 / (8 * PERIOD) * (1 - np.exp(-8 * PERIOD / 2e-6))
     assert float(printed["dac_source_at_valid_pct"]) == pytest.approx(2 * opening, rel=0.03)
     assert float(printed["dac_sink_at_valid_pct"]) == pytest.approx(1 * opening, rel=0.03)
 
@@ -213,10 +208,11 @@ def test_gm1_hd3_figures(tmp_path, capsys):
 
 def drives(bits, period=PERIOD, steps=200, start=8e-9, width=34e-9):
     """Up and dn drives of delayed return-to-zero pulses, one a cycle with the bit's sign."""
-    time = np.arange(len(bits) * steps + 1) * period / steps
-    cycle = np.clip((time // period).astype(int), 0, len(bits) - 1)
-    phase = time - cycle * period
-    inside = (phase >= start) & (phase < start + width)
+    sample = np.arange(len(bits) * steps + 1)
+    time = sample * period / steps
+    cycle = np.clip(sample // steps, 0, len(bits) - 1)
+    phase = sample - cycle * steps
+    inside = (phase >= round(start * steps / period)) & (phase < round((start + width) * steps / period))
     up = np.where(inside & (np.asarray(bits)[cycle] > 0), VDD, 0.0)
     dn = np.where(inside & (np.asarray(bits)[cycle] == 0), VDD, 0.0)
     edges = np.arange(len(bits) + 1) * period
@@ -250,35 +246,24 @@ def test_pulse_check_counts_a_second_pulse():
     assert waveform.pulse_check(time, edges, bits, extra, dn, VDD)[0] == 1
 
 
-def test_step_across_a_pulse_on_a_ramp():
-    time = np.linspace(0, 100e-9, 20001)
-    ramp = 0.9 + 2e6 * time
-    stepped = ramp + np.where(time > 42e-9, 0.117, 0.0) + np.clip((time - 8e-9) / 34e-9, 0, 1) * 0.0
-    assert waveform.step_across(time, stepped, 8e-9, 42e-9) == pytest.approx(0.117, abs=1e-6)
-    assert waveform.step_across(time, 1.8 - stepped, 8e-9, 42e-9) == pytest.approx(-0.117, abs=1e-6)
-
-
-def test_dac_charges_keep_source_and_sink_apart():
+def test_dac_charges_from_cascode_currents():
     bits = np.array([1, 0, 1, 1, 0, 1])
-    time, up, dn, edges = drives(bits)
-    x1p = np.full_like(time, 0.9)
-    x1n = np.full_like(time, 0.9)
-    for index, bit in enumerate(bits):
-        after = time >= index * PERIOD + 42e-9
-        source, sink = 0.12, 0.10
-        # up: source into x1n, sink from x1p; dn the other way round
-        if bit:
-            x1n = x1n + np.where(after, source, 0.0)
-            x1p = x1p - np.where(after, sink, 0.0)
-        else:
-            x1p = x1p + np.where(after, source, 0.0)
-            x1n = x1n - np.where(after, sink, 0.0)
-    source, sink = waveform.dac_charges(time, x1p, x1n, up, dn, VDD, 0.0, edges[-1])
-    assert len(source) == 6
-    assert source == pytest.approx(np.full(6, 0.12), abs=1e-6)
-    assert sink == pytest.approx(np.full(6, 0.10), abs=1e-6)
+    time, up, dn, edges = drives(bits, width=34e-9)
+    source_current = np.full_like(time, 36e-6)
+    sink_current = np.full_like(time, -30e-6)
+    source, sink = waveform.dac_charges(time, source_current, sink_current, up, dn, VDD, 0.0, edges[-1])
+    assert source == pytest.approx(36e-6 * 34e-9, rel=0.01)
+    assert sink == pytest.approx(30e-6 * 34e-9, rel=0.01)
+    swapped = waveform.dac_charges(time, sink_current, source_current, up, dn, VDD, 0.0, edges[-1])
+    assert swapped == pytest.approx((sink, source))
+
+    # a window holds only the pulses that start in it, so a wide first pulse is left out
+    wide = np.where((time > 30e-9) & (time < 60e-9), VDD, up)
+    assert waveform.dac_charges(time, source_current, sink_current, wide, dn, VDD, 0.0, edges[-1])[0] > 37e-6 * 34e-9
+    assert waveform.dac_charges(time, source_current, sink_current, wide, dn, VDD, PERIOD, edges[-1])[0] == \
+        pytest.approx(36e-6 * 34e-9, rel=0.01)
     with pytest.raises(MeasureError):
-        waveform.dac_charges(time, x1p, x1n, up * 0, dn * 0, VDD, 0.0, edges[-1])
+        waveform.dac_charges(time, source_current, sink_current, up * 0, dn * 0, VDD, 0.0, edges[-1])
 
 
 def test_analysis_seconds(tmp_path):
