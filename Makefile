@@ -31,20 +31,25 @@ build/seq/ctdsm_seq_gates.spice: build/seq/ctdsm_seq_gates.json scripts/gates_to
 loop:
 	$(PYTHON) model/loop.py
 
-# Run each block's shortest bench at the crossings of the specification's ranges, outside CI (make -j6 crossings)
-CROSSING_BENCHES := startup comp_delay dac_charge gm1_hd3 loops gain
-CROSSING_CORNERS := ss_cold_low ff_hot_low ss_lowrc_cold ss_lowrc_hot ff_highrc_cold ff_highrc_hot
+# Run each block's shortest bench at the crossings of the specification's ranges, outside CI (make -j2 crossings)
+CROSSING_BENCHES ?= startup comp_delay dac_charge gain gm1_hd3 loops
+CROSSING_CORNERS ?= ss_cold_low ff_hot_low ss_lowrc_cold ss_lowrc_hot ff_highrc_cold ff_highrc_hot
 CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
+CROSSING_SOURCES := circuits benches measure signoff crossings
 
 crossings: $(CROSSING_LOGS)
 	$(PYTHON) scripts/crossings_table.py $(CROSSING_LOGS) -o doc/crossings.rst
 
-build/crossings/%.log: build
+# Keep every log with its command, commit and exit status, because a failed run is recorded too
+.SECONDEXPANSION:
+build/crossings/%.log: crossings/ctdsm_crossings.toml benches/$$(word 1,$$(subst ., ,$$*)).sp | build
 	@mkdir -p $(@D)
 	@bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
-	  echo "signoff sim crossings/ctdsm_crossings.toml $$bench --corner $$corner --samples 0"; \
-	  signoff sim crossings/ctdsm_crossings.toml $$bench --corner $$corner --samples 0 \
-	    --out build/crossings/$* > $@ 2>&1 || true
+	  command="signoff sim crossings/ctdsm_crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$*"; \
+	  commit=$$(git rev-parse --short=12 HEAD); \
+	  git diff --quiet HEAD -- $(CROSSING_SOURCES) || commit="$$commit with local changes"; \
+	  echo "$$command"; \
+	  { echo "command: $$command"; echo "commit: $$commit"; $$command 2>&1; echo "exit: $$?"; } > $@
 
 # Run the whole modulator at the typical corner
 sim: build
