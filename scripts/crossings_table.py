@@ -3,6 +3,7 @@
 import argparse
 import re
 import sys
+import textwrap
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,6 +13,10 @@ MAKE_COMMAND = "make -j2 crossings"
 VERDICTS = ("met", "missed", "not measured")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?(?:nan|inf)"
 FIGURE = re.compile(rf"(\w+)=((?:{NUMBER})(?:\.\.(?:{NUMBER}))?)$", re.IGNORECASE)
+NOTES = {
+    "gain": "The gain bench sets its own temperatures (-40, 27 and 105 C) at the process, supply and "
+    "passives of each crossing, so the two temperature ends of one pair of passives give the same figures.",
+}
 ROW = re.compile(r"row (\w+), ([a-z ]+?)(?: on the (\w+))?: (.+)$")
 
 INTRODUCTION = """\
@@ -39,6 +44,10 @@ its crossing figures stale, and you should rerun ``{make}`` before you rely on t
 """
 
 
+def met(verdict):
+    return verdict == "met" or verdict.startswith("met on the ")
+
+
 class LogError(ValueError):
     """A log line that cannot be read."""
 
@@ -58,9 +67,9 @@ class Run:
         """One line on how the run ended."""
         if self.failures:
             return "failed: " + "; ".join(self.failures)
-        if self.exit_status != 0 and not any(verdict != "met" for verdict, _ in self.rows.values()):
+        if self.exit_status != 0 and all(met(verdict) for verdict, _ in self.rows.values()):
             return f"failed: signoff sim exited with status {self.exit_status}"
-        unmet = [name for name, (verdict, _) in self.rows.items() if verdict != "met"]
+        unmet = [name for name, (verdict, _) in self.rows.items() if not met(verdict)]
         if unmet:
             return "ran, not met: " + ", ".join(unmet)
         return "ran, every row met"
@@ -149,7 +158,7 @@ def read_row(run, line, where):
     name, verdict, netlist, detail = match.groups()
     detail = re.sub(rf" at {re.escape(run.corner)}$", "", detail.strip())
     if netlist:
-        detail += f" ({netlist})" if verdict == "met" else f", {netlist}"
+        verdict = f"{verdict} on the {netlist}"
     if name in run.rows:
         raise LogError(f"{where}: row {name} judged twice")
     run.rows[name] = (verdict, detail)
@@ -173,6 +182,8 @@ def bench_section(bench, runs):
     lines = [bench, "-" * len(bench), ""]
 
     # name the commit and the command
+    if bench in NOTES:
+        lines += textwrap.wrap(NOTES[bench], 100) + [""]
     commits = {run.commit or "unknown" for run in runs}
     if len(commits) == 1:
         lines += [f"The runs were made on commit {commits.pop()}.", ""]

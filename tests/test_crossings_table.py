@@ -46,10 +46,10 @@ def test_known_figures_and_verdicts_reach_the_page():
 
     # give each verdict with its figure and limit
     assert rows["row bias_startup"] == [
-        "met: 0.53237 us (at most 1.5) (schematic)",
-        "met: 1.3125 us (at most 1.5) (schematic)",
+        "met on the schematic: 0.53237 us (at most 1.5)",
+        "met on the schematic: 1.3125 us (at most 1.5)",
     ]
-    assert rows["row bias_settle_fast"][1] == "missed: 1.3125 us (at most 0.8), schematic"
+    assert rows["row bias_settle_fast"][1] == "missed on the schematic: 1.3125 us (at most 0.8)"
     assert rows["row bias_ramp"][0] == "not judged"
     assert rows["row bias_ramp"][1].startswith("not measured: 1 of 1 runs gave no value")
     assert rows["Result"] == ["ran, every row met", "ran, not met: bias_settle_fast, bias_ramp"]
@@ -75,7 +75,7 @@ def test_failed_runs_name_their_cause():
     assert rows["row comp_clk_to_q"][0].startswith("not measured:")
     for entries in rows.values():
         assert all(entry.strip() for entry in entries)
-        assert not any("met" == entry.split(":")[0] for entry in entries)
+        assert not any(entry.startswith("met") for entry in entries)
 
 
 def test_nonzero_exit_with_every_row_met_fails(tmp_path):
