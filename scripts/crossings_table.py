@@ -33,10 +33,11 @@ and take the low supply only with slow transistors. The crossings take the other
 specification's ranges, as defined in crossings/ctdsm_crossings.toml:
 
 {crossings}
-Each block's shortest bench runs once at each crossing, on the schematic and without mismatch, so
-a failure here points at the design and not at a sample. The tables give every figure that the
-bench printed and the verdict of every row of the specification that the figure is held to. A
-crossing whose run failed shows the cause in its result line, and its figures read "not printed".
+Each block's shortest bench runs once at each crossing without mismatch, so a failure here points
+at the design and not at a sample. The tables give every figure that the bench printed and the
+verdict of every row of the specification that the figure is held to, with the netlist that was
+judged. A crossing whose run failed shows the cause in its result line, and its figures read "not
+printed".
 A figure printed more than once in a run is given as its lowest and highest value (``a..b``).
 
 Note that the figures belong to the commit named with each bench. A later change to a block makes
@@ -72,6 +73,8 @@ class Run:
         unmet = [name for name, (verdict, _) in self.rows.items() if not met(verdict)]
         if unmet:
             return "ran, not met: " + ", ".join(unmet)
+        if not self.rows:
+            return "ran, no row judged"
         return "ran, every row met"
 
 

@@ -99,6 +99,15 @@ def test_garbled_line_fails_loudly(name, tmp_path):
     assert not output.exists()
 
 
+def test_run_without_rows_is_not_a_pass(tmp_path):
+    log = tmp_path / "startup.ss_cold_low.log"
+    log.write_text("\n".join(line for line in (CASES / "startup.ss_cold_low.log").read_text().splitlines()
+                             if not line.startswith("row ")))
+    run = crossings_table.read_log(log)
+    print("result:", run.result())
+    assert run.result() == "ran, no row judged"
+
+
 def test_log_without_command_fails(tmp_path):
     log = tmp_path / "startup.ss_cold_low.log"
     log.write_text("\n".join(line for line in (CASES / "startup.ss_cold_low.log").read_text().splitlines()
