@@ -14,7 +14,10 @@ vinn_source inn_s 0 0.75
 + v(xdut.xcore.up) v(xdut.xcore.dn)
 
 * The largest step that loses no DAC pulse at any corner or sample, see the design notes.
-* KLU takes a fifth less time than the default solver on this circuit.
+* The truncation error check misses the flips of the pulse generator's gates, which land inside one
+* step, so this cap over the whole cycle sets where each pulse starts and ends.
+* KLU factors and solves in two thirds of the default solver's time. The device loads take three
+* quarters of the run, so the whole run gains about 5 %.
 .option klu
 .tran 0.5n 28.8u 0 0.5n
 
@@ -25,7 +28,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=9
 run
-rusage time
+* time points, rejected steps, iterations and CPU time
+rusage all
 wrdata modulator.txt v(clk) v(en) v(dout) v(valid) i(vsupply) v(xdut.x1p) v(xdut.x1n) v(xdut.vdump) v(xdut.xcore.up) v(xdut.xcore.dn)
 .endc
 .end

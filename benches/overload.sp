@@ -11,7 +11,8 @@ vinn_source inn_s 0 pwl(0 0.75 3.5u 0.75 3.51u 0.57 8u 0.57 8.01u 0.75)
 
 .save v(clk) v(en) v(dout) v(valid) v(ovr) v(vinp) v(vinn) v(xdut.xcore.up) v(xdut.xcore.dn)
 
-* KLU takes a fifth less time than the default solver on this circuit.
+* KLU factors and solves in two thirds of the default solver's time. The device loads take three
+* quarters of the run, so the whole run gains about 5 %.
 .option klu
 .tran 0.5n 28u 0 0.5n
 
@@ -22,7 +23,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=9
 run
-rusage time
+* time points, rejected steps, iterations and CPU time
+rusage all
 wrdata overload.txt v(clk) v(en) v(dout) v(valid) v(ovr) v(vinp) v(vinn) v(xdut.xcore.up) v(xdut.xcore.dn)
 .endc
 .end

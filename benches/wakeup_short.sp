@@ -12,7 +12,8 @@ vinn_source inn_s 0 0.75
 .save v(clk) v(en) v(dout) v(valid) i(vsupply) v(xdut.x1p) v(xdut.x1n) v(xdut.vdump)
 + v(xdut.xcore.up) v(xdut.xcore.dn)
 
-* KLU takes a fifth less time than the default solver on this circuit.
+* KLU factors and solves in two thirds of the default solver's time. The device loads take three
+* quarters of the run, so the whole run gains about 5 %.
 .option klu
 .tran 0.5n 9.2u 0 0.5n
 
@@ -23,7 +24,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=9
 run
-rusage time
+* time points, rejected steps, iterations and CPU time
+rusage all
 wrdata modulator.txt v(clk) v(en) v(dout) v(valid) i(vsupply) v(xdut.x1p) v(xdut.x1n) v(xdut.vdump) v(xdut.xcore.up) v(xdut.xcore.dn)
 .endc
 .end
