@@ -39,10 +39,6 @@ xoff_vdump vdump pwr_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 
 xout_int2 ib_int2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 nf=5 l=4 ad=0.87 as=0.87 pd=7.74 ps=7.74 ; 5 uA
 xout_gres ib_gres pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 nf=2 l=4 ad=0.29 as=0.58 pd=2.58 ps=5.16 ; 2 uA
 xout_sum ib_sum pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5 nf=5 l=4 ad=0.87 as=0.87 pd=7.74 ps=7.74 ; 5 uA
-* PTAT share of ib_ramp, 1.8 uA of 6.2 uA at 27 C
-* Fed from the vref share alone, the charge per pulse moves little with temperature while Gm1 falls
-* about 830 ppm/K, so this share makes the charge fall with Gm1 and holds the density gain flat.
-xout_ptat ib_ramp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2.43 l=4 ad=0.705 as=0.705 pd=5.44 ps=5.44
 
 * NMOS bias line
 xnb_feed nbias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -74,7 +70,7 @@ xdr_follow dfollow dout dnode vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 ad=0.29 
 xdr_res dnode vss vss sky130_fd_pr__res_high_po_1p41 l=162 ; 37.5 kOhm, 8 uA at 0.3 V
 xdr_diode dgate dgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8.4 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 100 um2, strong inversion
 xout_int1 ib_int1 dgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=8.4 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 10 uA
-xout_ramp ib_ramp dgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.56 l=8.4 ad=1.902 as=1.902 pd=13.7 ps=13.7 ; vref share of ib_ramp, 4.4 uA
+xout_ramp ib_ramp dgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.3 l=8.4 ad=2.7 as=2.7 pd=19.18 ps=19.18 ; all of ib_ramp, 6.2 uA
 xout_dac ib_dac dgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.8 l=8.4 ad=4.292 as=4.292 pd=30.18 ps=30.18 ; 9.86 uA, I_dac / 3.5
 
 * dump buffer, unity follower of vcm
