@@ -71,7 +71,7 @@ xdr_res dnode vss vss sky130_fd_pr__res_high_po_1p41 l=162 ; 37.5 kOhm, 8 uA at 
 xdr_diode dgate dgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8.4 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 100 um2, strong inversion
 xout_int1 ib_int1 dgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=8.4 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 10 uA
 xout_ramp ib_ramp dgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.3 l=8.4 ad=2.7 as=2.7 pd=19.18 ps=19.18 ; all of ib_ramp, 6.2 uA
-xout_dac ib_dac dgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.8 l=8.4 ad=4.292 as=4.292 pd=30.18 ps=30.18 ; 9.86 uA, I_dac / 3.5
+xout_dac ib_dac dgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.07 l=8.4 ad=4.08 as=4.08 pd=28.72 ps=28.72 ; 9.37 uA, I_dac / 3.5, sets the half-scale density to about 0.737
 
 * dump buffer, unity follower of vcm
 xdu_tail dutail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 nf=4 l=2 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; 4 uA

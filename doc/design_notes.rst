@@ -153,6 +153,16 @@ Charge per pulse under mismatch
    NMOS and 16 um² PMOS units. 64 um² units bring it to 2.9 %. Larger detector loads brought it to
    1.9 % but slowed the detector by 6 ns and moved the charge by 18 %, so they were not kept.
 
+Density gain over temperature
+   The ramp current first carried a PTAT share, which was dropped when the ramp moved to the vref loop,
+   and the density gain then fell by 540 to 780 ppm/K (bench gain). Raising the PTAT share to about
+   30 % centred the coefficient but raised the charge sigma from 1.56 % to 1.98 %, because the PTAT
+   core's own error is common to all its outputs. The ramp capacitor's NMOS gate share rises with
+   temperature and its PMOS accumulation share falls, so the ratio was moved to 62 and 164 um² and
+   ib_ramp comes from the vref loop alone. This gives -53 ppm/K at tt but +157 at the slow corners and
+   -106 at ff_cold, and a charge sigma of 1.48 %. An N+ diffusion ramp resistor spreads less over
+   process but widened the corner-to-corner change of the coefficient, and was not kept.
+
 Summer
 ------
 
@@ -218,6 +228,16 @@ Time step of the modulator runs
    the density by about 0.003, so 0.5 ns is used. Halving it to 0.25 ns changes neither the density
    nor enable to valid. Without xtrtol the density is one bit of 256 lower and td2 0.7 % longer. The CPU
    times were taken with seven other simulations sharing the eight cores.
+
+   A later check on the first integrator of dc6db3d (whole 28.8 us runs, schematic) did not repeat this.
+   Halving the step moved the density by one bit at tt (0.777344 to 0.773438) and at ss_cold (0.777344
+   to 0.781250), and at ss_cold it moved the narrowest and widest pulse by 0.27 and 0.23 ns and cut the
+   width spread from 0.27 to 0.07 ns. The flips of the pulse generator's gates land inside one step and
+   the truncation check does not reject that step, so each pulse edge follows the step grid. A 1 ns cap
+   saves 26 % of the CPU time but moves the narrowest pulse by 0.45 ns. Tolerances, Gear, KLU against
+   the default solver and a finer step only near the edges did not keep the widths within 0.2 ns either.
+   Of the CPU time, 75 % is device evaluation at about 230 time points a cycle, 3.7 iterations each,
+   and the co-simulated sequencer takes 0.2 %.
 
 Sequencer's second circuit at ss_cold
    The modulator's measurement failed a run when the sequencer's gates raised valid later than the

@@ -72,8 +72,9 @@ def deck_text(header, gates, library, clock, enable, bits, settle_from, stop):
             ".control",
             "set num_threads=1",
             "run",
-            f"meas tran i_seq avg i(vseq) from={settle_from:.6e} to={stop:.6e}",
+            # valid first: ngspice refused a when measure that fell before the window of the one ahead of it
             "meas tran valid_at when v(valid)=half rise=1",
+            f"meas tran i_seq avg i(vseq) from={settle_from:.6e} to={stop:.6e}",
             "let seq_ua = -1e6 * i_seq",
             'echo "seq_ua = $&seq_ua"',
             'echo "seq_valid_s = $&valid_at"',
