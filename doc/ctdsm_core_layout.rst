@@ -109,7 +109,7 @@ The figures below come from ``signoff run signoff/ctdsm_core.toml`` on the extra
 =====================================  ==========================================
 Figure                                 Value
 =====================================  ==========================================
-Area                                   323.9 x 927.1 um (300,257 um2)
+Area                                   328.2 x 1034.1 um (339,450 um2)
 DRC, KLayout deck and Magic            no violation
 LVS                                    match
 Charge shift for a 10 % period shift   0.030 % (tt), 0.278 % (ss_hot), 0.137 %

@@ -201,7 +201,9 @@ are that review and the review of the changed plan that followed it.
      - high
      - The clear lasts at least 1 ns at ff_cold. The step is chosen by the pulse count and a run at half
        the step changes nothing.
-     - Row missing_pulses, and the narrowest internal pulse printed by dac_charge.
+     - Row missing_pulses, and the narrowest internal pulse printed by dac_charge. A later run at half
+       the step moved the density by one bit and the widths at ss_cold by 0.27 ns (open, see
+       signoff/pending and the design notes).
    * - R25
      - Twenty runs of modulator length would take CI beyond 30 minutes.
      - high

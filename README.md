@@ -34,64 +34,60 @@ is synthesisable SystemVerilog mapped to sky130_fd_sc_hd cells.
 
 ## Results
 
-Every figure below comes from the schematic unless the row says otherwise, from one `signoff run
-signoff/ctdsm.toml` in a fresh clone of commit dc6db3d (report in `build/signoff/ctdsm/report.json`).
-In that run the modulator's measurement at ss_cold stopped after printing its figures, because its
-check on the sequencer's second circuit was a fraction of a nanosecond too strict (since relaxed), so
-the ss_cold modulator figures come from that run's post.log. The drawn core's figures come from
-`signoff run signoff/ctdsm_core.toml` on the extracted layout. The modulator, powerdown and
-dac_charge benches of signoff/ctdsm.toml still simulate the core's schematic (see signoff/pending).
+Every figure below comes from the schematic unless the row says otherwise. The modulator, overload,
+wakeup_short, gm1_hd3, dac_charge, dac_noise, int1_noise and loops figures come from `signoff sim
+signoff/ctdsm.toml BENCH --corner CORNER --samples 0` (dac_charge also with its 8 samples) on the
+circuits of commit c5ae60e. The gain figures come from the same command on commit 1ac439a, whose
+circuits differ only in the DAC reference share, and the power-down, startup, comparator and bias
+loop figures from earlier whole runs on circuits that those changes did not touch. The drawn core's
+figures come from `signoff run signoff/ctdsm_core.toml` on the extracted layout. The modulator,
+powerdown and dac_charge benches of signoff/ctdsm.toml still simulate the core's schematic (see
+signoff/pending).
 
 | Figure | Limit | Value | Corner | Bench | From |
 |---|---|---|---|---|---|
-| Ones-density, +0.3 V DC input | 0.73 to 0.77 | 0.777 (missed) | tt | modulator | schematic |
-| Ones-density at the other corners | 0.70 to 0.80 | 0.777 (ss_cold), 0.867 (ss_hot, missed), 0.781 (ff_cold) | | modulator | schematic |
-| Ones-density, 8 mismatch samples | 0.70 to 0.80 | 0.762 to 0.793 | tt | modulator | schematic |
-| Lost DAC pulses after valid | 0 | 0 at every corner and sample | | modulator | schematic |
+| Ones-density, +0.3 V DC input | 0.73 to 0.77 | 0.738 | tt | modulator | schematic |
+| Ones-density at the other corners | 0.70 to 0.80 | 0.715 (ss_cold), 0.711 (ss_hot), 0.781 (ff_cold) | | modulator | schematic |
+| Lost DAC pulses after valid | 0 | 0 at every corner | | modulator | schematic |
 | Enable to valid | at most 3.0 us | 2.20 us at every corner | | modulator | schematic |
 | Enable to valid at 0.9 Ts | | 1.97 us | ss_cold | wakeup_short | schematic |
-| Supply current, sequencer gates included | at most 450 uA | 366.8 uA (363.4 analog, 3.4 sequencer) | tt | modulator | schematic |
-| x1 common mode at valid against the end of the run | at most 50 mV | 80.7 mV (missed; 356 to 612 mV at the other corners) | tt | modulator | schematic |
-| Power-down current at 105 C, clock running | at most 2.0 uA | 1.00 uA (0.43 tt, 0.83 ss) | ff_cold | powerdown | schematic |
-| Power-down current at 105 C, clock stopped | stretch 0.5 uA | 0.52 uA | ff_cold | powerdown | schematic |
-| DAC charge change, period 0.9 and 1.1 times nominal | at most 0.5 % | 0.054 % (worst, tt) | | dac_charge | schematic |
-| DAC charge change, 40 % and 60 % duty | at most 0.5 % | 0.170 % (worst, tt) | | dac_charge | schematic |
-| Charge per pulse | | 1.183 pC (1.132 to 1.190 over the corners) | tt | dac_charge | schematic |
-| Charge per pulse, mismatch sigma over mean | at most 1.5 % | 1.56 % (missed) | tt | dac_charge | schematic |
-| Narrowest pulse latch clear | at least 0.84 ns | 3.2 ns (ss_cold) | | dac_charge | schematic |
-| DAC charge change, 0.9 and 1.1 times the period | at most 0.5 % | 0.030 % (worst 0.278 %, ss_hot) | tt | dac_charge | extracted core |
-| First transconductor HD3 at full scale | at most -60 dBc | -64.3 dBc (worst -60.04, ss_hot) | tt | gm1_hd3 | schematic |
-| First integrator noise, 200 Hz to 80 kHz, estimate | at most 35 uVrms | 36.7 uVrms (missed; 41.6 at 105 C) | tt, 27 C | int1_noise | schematic |
-| DAC noise referred to the input, estimate | at most 20 uVrms | 10.6 uVrms (10.1 at 105 C) | tt, 27 C | dac_noise | schematic |
-| First integrator common-mode loop margin | at least 55 deg | 69.9 deg (least) | tt | loops | schematic |
-| Second integrator common-mode loop margin | at least 55 deg | 66.9 deg (least) | ss_cold | loops | schematic |
-| Summer margin | at least 55 deg | 95.8 deg (least) | | loops | schematic |
-| Summer common-mode loop margin | at least 55 deg | 73.5 deg (least) | ff_cold | loops | schematic |
-| DAC reference amplifier margin | at least 55 deg | 91.5 deg (least 70.3, ss_cold) | tt | bias_loops | schematic |
-| Dump buffer margin | at least 55 deg | 87.4 deg (least 87.2, ff_cold) | tt | bias_loops | schematic |
-| Overload recovery, density over 128 cycles after valid returns | 0.70 to 0.80 | 0.742 (0.773 at ff_cold) | tt | overload | schematic |
-| First transconductor HD3, 8 mismatch samples | at most -60 dBc | -65.1 to -63.5 dBc | tt | gm1_hd3 | schematic |
-| First integrator DC gain | at least 50 dB | 52.7 dB (49.5 at ss_hot, missed) | tt | loops | schematic |
-| Bias settling, worst of enable and supply ramp | at most 0.8 us | 0.54 us (worst 0.64 us, ss_hot) | tt | startup | schematic |
-| Comparator clock to output | at most 4 ns | 0.74 ns (worst 1.65 ns, ss_cold) | tt | comp_delay | schematic |
-| Density from block figures, 27 C | | 0.731 | tt | gain | schematic |
-| Temperature coefficient of the density gain | within ±100 ppm/K | -717 ppm/K (missed; -537 to -783 elsewhere) | tt | gain | schematic |
-| Drawn core | DRC and LVS clean | both clean, 300,257 um² | | ctdsm_core | layout |
+| Supply current, sequencer gates included | at most 450 uA | 373.9 uA (370.5 analog, 3.3 sequencer) | tt | modulator | schematic |
+| x1 common mode while converting | | 0.916 V (0.900 to 0.916 V at the corners) | tt | modulator | schematic |
+| x1 common mode at valid against the end of the run | at most 50 mV | 43.6 mV; 218 mV (ss_cold) and 227 mV (ff_cold) missed | tt | modulator | schematic |
+| Dump node at valid against the end of the run | at most 20 mV | 3.4 mV (worst 12.7 mV, ss_cold) | tt | modulator | schematic |
+| DAC source and sink at valid against the end, from the cascode currents | at most 1 % | 0.17 % and 0.29 % (worst 0.58 %, sink at ss_cold) | tt | modulator | schematic |
+| State at valid at 0.9 Ts: x1 common mode, DAC, dump node | 50 mV, 1 %, 20 mV | 208 mV (missed), 0.33 %, 13.3 mV | ss_cold | wakeup_short | schematic |
+| Overload recovery, density over 128 cycles after valid returns | 0.70 to 0.80 | 0.742 (0.781 at ff_cold) | tt | overload | schematic |
+| Power-down current at 105 C, clock running | at most 2.0 uA | 1.05 uA | ff_cold | powerdown | schematic |
+| Power-down current at 105 C, clock stopped | stretch 0.5 uA | 0.57 uA | ff_cold | powerdown | schematic |
+| DAC charge change, period 0.9 and 1.1 times nominal | at most 0.5 % | 0.043 % | tt | dac_charge | schematic |
+| DAC charge change, 40 % and 60 % duty | at most 0.5 % | 0.173 % | tt | dac_charge | schematic |
+| Pulse end before the next edge at 0.9 Ts | at least 20 ns | 48.6 ns | tt | dac_charge | schematic |
+| Charge per pulse, mismatch sigma over mean | at most 1.5 % | 1.19 % | tt, 8 samples | dac_charge | schematic |
+| First transconductor HD3 at full scale | at most -60 dBc | worst -60.05 dBc | ss_hot | gm1_hd3 | schematic |
+| First integrator noise, 200 Hz to 80 kHz, estimate | at most 35 uVrms | 36.7 uVrms (missed; 41.5 at 105 C) | tt, 27 C | int1_noise | schematic |
+| DAC noise referred to the input, estimate | at most 20 uVrms | 11.3 uVrms (16.4 at 105 C) | tt, 27 C | dac_noise | schematic |
+| First integrator common-mode loop margin | at least 55 deg | 73.5 deg (72.5 at ss_cold) | tt | loops | schematic |
+| First integrator DC gain | at least 50 dB | 52.2 dB (48.1 at ss_hot, missed) | tt | loops | schematic |
+| Temperature coefficient of the density gain | within ±100 ppm/K | -53 ppm/K; +157 (slow corners) and -106 (ff_cold) missed | tt | gain | schematic |
+| Bias settling, worst of enable and supply ramp | at most 0.8 us | worst 0.64 us (ss_hot) | | startup | schematic |
+| Comparator clock to output | at most 4 ns | worst 1.65 ns (ss_cold) | | comp_delay | schematic |
+| Drawn core | DRC and LVS clean | both clean, 339,450 um² | | ctdsm_core | layout |
 
-The density rows fail because x1's common mode sits 0.17 to 0.49 V below vcm while the loop runs
-(x1_cm_v of the modulator bench), although the first integrator holds it in its block benches, where
-x1 is held at 0.9 V. `signoff/pending` gives every open row with its best figure and its reason.
+The densities are read over 256 cycles, so one bit is 0.004. The density gain goes as the clock
+period over the ramp's R·C, so it follows the resistor and capacitor corners: 0.711 to 0.781 over the
+locked corners with the typical at 0.738. `signoff/pending` gives every open row with its best figure
+and its reason, and doc/crossings.rst the runs at the crossings of the specification's ranges.
 
-One modulator run takes 17.5 to 21.5 CPU minutes with the 0.5 ns step while other runs share the
-machine (cpu_minutes of the modulator bench), and the sequencer's second circuit adds about 2.5
-minutes. The time step was chosen by the pulse count, see doc/design_notes.rst. The signoff run of
-signoff/ctdsm.toml took 84 minutes of wall time, and signoff/ctdsm_core.toml 23 minutes, while they
-shared the machine. `make check` runs the two at once.
+One modulator run takes 14 to 19 CPU minutes with the 0.5 ns step while other runs share the machine
+(cpu_minutes of the modulator bench), and the sequencer's second circuit adds about 2.5 minutes. The
+time step and what it costs are described in doc/design_notes.rst. `make check` runs the two signoff
+configurations at once.
 
 ## Layout
 
 The core (first integrator, DAC and pulse generator) is drawn by `layout/ctdsm_core.py` with
-`klayout.db` and measures 323.9 by 927.1 um (300,257 um²), of which two rows hold devices that its
+`klayout.db` and measures 328.2 by 1034.1 um (339,450 um²), of which two rows hold devices that its
 floorplan does not yet place. doc/ctdsm_core_layout.rst describes the drawing, and `make layout`
 writes the GDS under build/.
 
