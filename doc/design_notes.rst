@@ -98,6 +98,14 @@ First integrator wake-up
    30 uA in reset only. The common-mode loop's matched error loads removed a 50 mV offset that came
    from the short natives' drain-voltage dependence.
 
+First integrator common-mode loop at fast and hot crossings
+   With x1 on vcm, the error pair's gate sits about 0.95 V at fast transistors and 105 C while its
+   drain sits on the diode node at 0.85 V, so the pair leaves saturation, the loop does not close and
+   x1 settles at 1.18 V (int1_dc_gain 14.7 dB at ff_hot_low in the crossing runs). A resistor of
+   150 kOhm under each of the pair's drains lifted them by 0.15 V and brought x1 to 0.92 to 0.95 V at
+   those crossings, but its pole cut the loop's margin to 46 deg at ss_cold, so it was not kept. This
+   is open.
+
 First integrator wake-up at ss_cold
    At ss_cold the bias input of the first integrator (about 12 pF of tail and replica gates) charged
    from 10 uA for 1.2 us, so the folding-source gate came down only after int_rst fell, from the
