@@ -34,3 +34,4 @@ xdut vdd 0 vinp vinn vref clk en dout valid ovr ctdsm
 cdout dout 0 50f
 covr ovr 0 20f
 cvalid valid 0 20f
+

@@ -10,7 +10,13 @@ vinp_source inp_s 0 1.05
 vinn_source inn_s 0 0.75
 
 .save v(clk) v(en) v(dout) v(valid) i(vsupply) v(xdut.x1p) v(xdut.x1n) v(xdut.vdump)
-+ v(xdut.xcore.up) v(xdut.xcore.dn) @m.xdut.xcore.xdac.xmp_cas.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xdac.xmn_cas.msky130_fd_pr__nfet_01v8[id]
++ v(xdut.xcore.up) v(xdut.xcore.dn)
+* The DAC's bias lines and unit drains give its source and sink at valid, through a copy of one unit
+* of each in a short second circuit, without the common-mode motion of x1. They are saved under their
+* schematic names and their extracted ones (xdac_pgate): a name that the netlist lacks is not saved,
+* and dac.txt takes whichever was.
+.save v(xdut.xcore.xdac.pgate) v(xdut.xcore.xdac.psrc) v(xdut.xcore.xdac.ngate) v(xdut.xcore.xdac.nsrc)
++ v(xdut.xcore.xdac_pgate) v(xdut.xcore.xdac_psrc) v(xdut.xcore.xdac_ngate) v(xdut.xcore.xdac_nsrc)
 
 * KLU factors and solves in two thirds of the default solver's time. The device loads take three
 * quarters of the run, so the whole run gains about 5 %.
@@ -24,8 +30,9 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=9
 run
+wrdata dac.txt all
 * time points, rejected steps, iterations and CPU time
 rusage all
-wrdata modulator.txt v(clk) v(en) v(dout) v(valid) i(vsupply) v(xdut.x1p) v(xdut.x1n) v(xdut.vdump) v(xdut.xcore.up) v(xdut.xcore.dn) @m.xdut.xcore.xdac.xmp_cas.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xdac.xmn_cas.msky130_fd_pr__nfet_01v8[id]
+wrdata modulator.txt v(clk) v(en) v(dout) v(valid) i(vsupply) v(xdut.x1p) v(xdut.x1n) v(xdut.vdump) v(xdut.xcore.up) v(xdut.xcore.dn)
 .endc
 .end

@@ -32,13 +32,16 @@ xmp_rampc ramp pcas pmid1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.3
 * The NMOS gate capacitance rises about 30 % from -40 to 105 C on the way to vthr, and the PMOS
 * capacitance (well tied to vss) falls about 22 %. Their area ratio of 0.38 makes the charge per
 * pulse fall with Gm1 (about -830 ppm/K), which holds the density gain flat without a PTAT share.
-* 62 um2 NMOS gate
-xcn_ramp1 vss ramp vss vss sky130_fd_pr__nfet_01v8 w=8 l=3.9 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcn_ramp2 vss ramp vss vss sky130_fd_pr__nfet_01v8 w=8 l=3.9 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 164 um2 PMOS, sets td2 to 35 ns
-xcp_ramp1 vss ramp vss vss sky130_fd_pr__pfet_01v8 w=8 l=6.83 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcp_ramp2 vss ramp vss vss sky130_fd_pr__pfet_01v8 w=8 l=6.83 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcp_ramp3 vss ramp vss vss sky130_fd_pr__pfet_01v8 w=8 l=6.83 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The drawn core's wiring adds about 70 fF to the ramp and 25 to 30 fF to each detector node, which
+* lengthens td2 by 6.6 ns at tt; the capacitor is 78 % of its schematic-centred size, so
+* that the extracted td2 is about 34 ns.
+* 49 um2 NMOS gate
+xcn_ramp1 vss ramp vss vss sky130_fd_pr__nfet_01v8 w=8 l=3.04 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcn_ramp2 vss ramp vss vss sky130_fd_pr__nfet_01v8 w=8 l=3.04 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 127 um2 PMOS
+xcp_ramp1 vss ramp vss vss sky130_fd_pr__pfet_01v8 w=8 l=5.31 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcp_ramp2 vss ramp vss vss sky130_fd_pr__pfet_01v8 w=8 l=5.31 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcp_ramp3 vss ramp vss vss sky130_fd_pr__pfet_01v8 w=8 l=5.31 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * ramp reset
 * The ramp is held until delay_clock falls, so the detector and the latch's clear stay asserted for the
 * rest of the clock's high phase. Where td2 outlasts that phase, the delay cell still holds the clear for

@@ -55,7 +55,8 @@ DAC PMOS                source and diode units interleaved, 2 dummies each end, 
 DAC other               cascodes, steering switches, line filters, power-down clamps
 pulse logic             kit cells between tap cells
 td1 delay               td1 ramp source, switches and capacitors
-td2 ramp                detector, ramp capacitors, ramp sources and their bias, kept together
+td2 ramp                the detector's inverter and power-down clamps, the detector, ramp
+                        capacitors, ramp sources and their bias, kept together
 int1 pair               input pair in ABBA units with dummies, tails, degeneration resistors
                         (ABBA, one dummy each end), averaging resistors
 int1 folding sources    ABBA units in two rows, one dummy each end of each row
@@ -65,6 +66,10 @@ int1 capacitors         the four integration capacitors in ABBA order
 
 A device that the floorplan does not name is placed in a spare row at the top, and the script
 reports it.
+
+The detector's inverter and clamps share the ramp row so that the detector's nodes stay in one
+channel. With spines across the core they took 52 and 60 fF and lengthened td2 by 10 ns (design
+notes, "Detector wiring lengthened td2").
 
 Routing
 -------
@@ -84,6 +89,12 @@ spine of ``vthr`` is always on the left, 6 um from any other spine, and the ``cl
 the outermost on the right. This is needed because 0.5 fF from ``clk`` to ``vthr`` moves the charge
 per pulse by 0.8 % for a 10 % period shift, against a limit of 0.5 %.
 
+The DAC's filtered lines (``xdac.pgate``, ``xdac.ngate``) take the top tracks of their channels
+after two empty tracks, and their spines keep two empty pitches on each side. These lines hold their
+charge for milliseconds, so a step coupled in at wake-up stays on them past valid. Beside ``x1n``
+and ``pdiode`` they took 50 and 107 fF, and the DAC's sink and source moved 3.1 % and 1.6 % after
+valid in the modulator runs.
+
 Sign-off
 --------
 
@@ -96,26 +107,27 @@ layout fault ``tests/faults/clk_beside_vthr.patch`` draws the ``clk`` spine besi
 (about 13 fF between them), and the row must fail with it.
 
 Note that the wiring on the detector's internal nodes (``detect_a``, ``detect_b``, ``detect_c``)
-lengthens td2, because these nodes are driven by a few microamperes. The extracted core gives 1.52 pC
-a pulse at tt against 1.18 pC for the schematic, and the pulse ends only 19.5 ns before the next edge
-at 0.9 Ts at ss_cold. Until the pulse generator absorbs this, the modulator benches simulate the
-core's schematic.
+lengthens td2 by about 6.6 ns at tt, because these nodes are driven by a few microamperes. The ramp
+capacitor is sized for the extracted core, and signoff/ctdsm.toml simulates the extraction in every
+bench that holds the core.
 
 Results
 -------
 
-The figures below come from ``signoff run signoff/ctdsm_core.toml`` on the extracted core.
+The drawing figures and the fault come from ``signoff run signoff/ctdsm_core.toml``, and the charge
+figures from ``signoff sim signoff/ctdsm.toml dac_charge`` on the extracted core.
 
 =====================================  ==========================================
 Figure                                 Value
 =====================================  ==========================================
-Area                                   328.2 x 1034.1 um (339,450 um2)
+Area                                   333.1 x 1042.1 um (347,078 um2)
 DRC, KLayout deck and Magic            no violation
 LVS                                    match
-Charge shift for a 10 % period shift   0.030 % (tt), 0.278 % (ss_hot), 0.137 %
-                                       (ss_cold), 0.177 % (ff_cold), limit 0.5 %
-Charge per pulse                       1.518 pC (tt), 1.462 to 1.544 pC elsewhere
-Pulse end to next edge at 0.9 Ts       32.2 ns (tt), 19.5 ns (ss_cold)
+Charge shift for a 10 % period shift   0.056 to 0.138 % over the four corners
+                                       (worst ss_cold), limit 0.5 %
+Charge per pulse                       1.107 pC (tt), 1.045 (ss_hot), 1.178 (ss_cold)
+Pulse end to next edge at 0.9 Ts       43.2 ns (tt), 30.3 ns (ss_cold)
+Layout fault clk_beside_vthr           caught, 1.11 % at tt
 =====================================  ==========================================
 
 Two rows of the drawing (about 19 devices, 292 um of row) hold devices that the floorplan does not

@@ -204,6 +204,29 @@ Summer power-down leakage
    those devices see no drain voltage, and the summer draws below 1 nA. The comparator's tail is off
    in power-down, so its inputs at vdd draw nothing.
 
+Drawn core
+----------
+
+Detector wiring lengthened td2
+   On the first extraction of the drawn core the charge per pulse was 1.45 pC against 1.14 pC on the
+   schematic at tt (dac_charge on ctdsm_core.toml). The pulse was 10 ns longer: detect_b and detect_c
+   had spines across the core, because the detector's inverter sat in the logic row and its power-down
+   clamps in the delay row, and took 52 and 60 fF, which the detector's 6 uA branches charge in
+   several ns. The inverter and the clamps now sit in the ramp row in the order of the detector's
+   nodes, and each node keeps 26 to 28 fF: the pulse is then 6.6 ns longer than on the schematic, 4.4 ns
+   of it in the detector and 0.7 ns in the 70 fF of the ramp's wiring. The ramp capacitor was cut to
+   78 % of its size, so the extracted charge is 1.107 pC at tt, 1.178 pC at ss_cold and 1.045 pC at
+   ss_hot (dac_charge, extracted), and the schematic alone now gives less charge than the drawn core.
+
+DAC currents in the extracted core
+   The modulator's measurement read the DAC's source and sink from the cascodes' drain currents
+   (``@m...[id]``), which the extracted core doesn't have: its devices are renumbered. Copies of the
+   DAC's units in the bench, with their gates and drains forced to the DAC's nets, failed too, because
+   signoff gives a net its extracted name (xdac_pgate) only where the deck itself holds the core, and the
+   modulator's deck reaches it through ctdsm. The deck now saves the DAC's bias lines and unit drains
+   under both names, and a short second circuit of one source unit and one sink unit, at the run's
+   corner and sample, gives their currents at each window's mean voltages.
+
 Benches
 -------
 

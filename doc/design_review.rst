@@ -157,7 +157,8 @@ are that review and the review of the changed plan that followed it.
      - high
      - Large bias gates are driven during reset, and each bypass conducts at its node's voltage. The
        DAC's filters take their level 0.45 us after reset, and the PMOS line's pseudo-resistor takes its
-       gate from pcas. The source and sink are read from the DAC's cascode currents.
+       gate from pcas. In the drawn core the filtered lines keep a gap from every other wire. The
+       source and sink are read through a copy of one DAC unit at the DAC's line and drain voltages.
      - Rows x1_cm_at_valid, vdump_at_valid, dac_source_at_valid and dac_sink_at_valid (bench modulator),
        and the wakeup_short rows at 0.9 Ts and ss_cold.
    * - R18

@@ -34,6 +34,11 @@ AGGRESSORS = {"clk", "up", "upb", "dn", "dnb", "dump", "dumpb", "q", "qb", "xpul
 STATIC = {"vdd", "vss", "pwr_on", "pwr_onb", "int_rst", "int_rstb"}
 VICTIMS = {"vthr", "xpulse.ramp"}
 
+# The DAC's filtered bias lines, which hold their charge for milliseconds: a step coupled in at wake-up
+# (bypass_b, x1's common mode) stays on the line past valid, so they keep a gap from every other net.
+QUIET = {"xdac.pgate", "xdac.ngate"}
+QUIET_PITCHES = 2
+
 # Channel order of the sensitive nodes: the ramp just above the drives, vthr on the top track
 CHANNEL_RANK = {"xpulse.ramp": 1, "vthr": 3}
 
@@ -47,9 +52,14 @@ FLOORPLAN = [
     ("dac_res", [("row", ["xdac.xr*"])]),
     ("pulse_logic", [("cells", ["xpulse.*"])]),
     ("pulse_delay", [("row", ["xpulse.xmp_delay", "xpulse.xmp_delays", "xpulse.xmn_delays",
-                              "xpulse.xcn_delay*", "xpulse.xmn_off*", "xpulse.xmp_off*"])]),
-    ("pulse_ramp", [("row", ["xpulse.xmp_inthr", "xpulse.xmp_inramp", "xpulse.xmp_tail*",
-                             "xpulse.xmn_load*", "xpulse.xmn_gain", "xpulse.xmp_gain",
+                              "xpulse.xcn_delay*"])]),
+    # The detector's inverter and power-down clamps sit in the ramp row, in the order of the detector's
+    # nodes, so that detect_b and detect_c stay short and in one channel: on spines they took 52 and
+    # 60 fF and added 10 ns to td2.
+    ("pulse_ramp", [("cells", ["xpulse.xinv_clear"]),
+                    ("row", ["xpulse.xmp_offc", "xpulse.xmp_gain", "xpulse.xmn_gain", "xpulse.xmn_offb",
+                             "xpulse.xmn_loadb", "xpulse.xmn_loada", "xpulse.xmp_inthr",
+                             "xpulse.xmp_inramp", "xpulse.xmp_tail*", "xpulse.xmn_offn", "xpulse.xmp_offp",
                              "xpulse.xcn_ramp*", "xpulse.xcp_ramp*", "xpulse.xmn_reset",
                              "xpulse.xmp_ramp*", "xpulse.xmp_ref*", "xpulse.xrp_ref",
                              "xpulse.xmn_ref*", "xpulse.xmn_fold*", "xpulse.xrn_ref"])]),
@@ -376,8 +386,10 @@ class Builder:
                 if rank(net) != last_rank:
                     x += step * CLASS_GAP // SPINE_PITCH
                     last_rank = rank(net)
-                spine_x[net] = x
-                x += step
+                # leave empty pitches either side of a quiet line
+                blank = QUIET_PITCHES * step if net in QUIET else 0
+                spine_x[net] = x + blank
+                x += step + 2 * blank
 
         track_y = {}
         for index, (row, pins) in enumerate(zip(self.rows, channels)):
@@ -459,6 +471,8 @@ def isolation(net):
     order = {"clk": 0, "vss": 1, "vdd": 3}
     if net in order:
         return order[net]
+    if net in QUIET:
+        return 5
     return 2 if net in AGGRESSORS else 4
 
 
@@ -469,12 +483,16 @@ def channel_tracks(nets):
 def arrange(devices, floorplan):
     remaining = list(devices)
     blocks = []
+    # a device named in full belongs to its block, even where an earlier pattern would match it
+    named = {pattern for _, entries in floorplan for _, patterns in entries for pattern in patterns
+             if not any(c in pattern for c in "*?[")}
     for block, entries in floorplan:
         items, kind_of_block = [], "devices"
         for kind, patterns in entries:
             groups = []
             for pattern in patterns:
-                group = [d for d in remaining if fnmatch.fnmatchcase(d.name, pattern)]
+                group = [d for d in remaining if fnmatch.fnmatchcase(d.name, pattern)
+                         and (d.name not in named or d.name == pattern)]
                 is_cell = [d.model.startswith("sky130_fd_sc_hd__") for d in group]
                 group = [d for d, cell in zip(group, is_cell) if cell == (kind == "cells")]
                 remaining = [d for d in remaining if d not in group]

@@ -7,18 +7,35 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import sequencer, waveform
+from measure import dac_unit, sequencer, waveform
 from measure.waveform import MeasureError
 
 
-SOURCE_CURRENT = "@m.xdut.xcore.xdac.xmp_cas.msky130_fd_pr__pfet_01v8_lvt[id]"
-SINK_CURRENT = "@m.xdut.xcore.xdac.xmn_cas.msky130_fd_pr__nfet_01v8[id]"
+# The DAC's bias lines and unit drains, in a table of their own, whose names the extracted core writes
+# with an underscore
+DAC_NETS = ["pgate", "psrc", "ngate", "nsrc"]
+DAC_COLUMNS = [f"xdut.xcore.xdac.{net}" for net in DAC_NETS]
+DAC_ALIASES = {f"xdut.xcore.xdac.{net}": f"xdut.xcore.xdac_{net}" for net in DAC_NETS}
 MODULATOR_COLUMNS = ["time", "v(clk)", "v(en)", "v(dout)", "v(valid)", "i(vsupply)", "v(xdut.x1p)", "v(xdut.x1n)",
-                     "v(xdut.vdump)", "v(xdut.xcore.up)", "v(xdut.xcore.dn)", SOURCE_CURRENT, SINK_CURRENT]
+                     "v(xdut.vdump)", "v(xdut.xcore.up)", "v(xdut.xcore.dn)"]
 
 
-def modulator_figures(table, vdd, cycles=256, compared=8):
-    """Ones-density, DAC pulses, wake-up and state at valid, printed; returns the window, valid and lost pulses."""
+def modulator_table(folder):
+    """The modulator's waveforms with the DAC's nets joined, on one time scale."""
+    table = waveform.read_table(folder / "modulator.txt", MODULATOR_COLUMNS)
+    lines = waveform.read_table(folder / "dac.txt", ["time"] + DAC_COLUMNS, DAC_ALIASES)
+    if len(lines["time"]) != len(table["time"]) or not np.allclose(lines["time"], table["time"], rtol=0, atol=1e-15):
+        raise MeasureError("dac.txt and modulator.txt are not on the same time points")
+    table.update({column: lines[column] for column in DAC_COLUMNS})
+    return table
+
+
+def modulator_figures(table, vdd, unit_currents, cycles=256, compared=8):
+    """Ones-density, DAC pulses, wake-up and state at valid, printed; returns the window, valid and lost pulses.
+
+    unit_currents takes the mean DAC bias voltages (pgate, psrc, ngate, nsrc) of each compared window
+    and gives the (source, sink) unit current of each.
+    """
     time = table["time"]
 
     # density and pulses over the window after valid
@@ -42,8 +59,11 @@ def modulator_figures(table, vdd, cycles=256, compared=8):
     cm_shift = waveform.mean_between(time, x1_cm, *opening) - waveform.mean_between(time, x1_cm, *closing)
     dump_shift = (waveform.mean_between(time, table["v(xdut.vdump)"], *opening)
                   - waveform.mean_between(time, table["v(xdut.vdump)"], *closing))
-    charges = [waveform.dac_charges(time, table[SOURCE_CURRENT], table[SINK_CURRENT], table["v(xdut.xcore.up)"],
-                                    table["v(xdut.xcore.dn)"], vdd, *window) for window in (first, last)]
+    points = [tuple(waveform.mean_between(time, table[column], *window) for column in DAC_COLUMNS)
+              for window in (first, last)]
+    widths = [waveform.mean_pulse_width(time, table["v(xdut.xcore.up)"], table["v(xdut.xcore.dn)"], vdd, *window)
+              for window in (first, last)]
+    charges = [(source * width, sink * width) for (source, sink), width in zip(unit_currents(points), widths)]
     source_shift = 100 * (charges[0][0] / charges[1][0] - 1)
     sink_shift = 100 * (charges[0][1] / charges[1][1] - 1)
     print(f"x1_cm_at_valid_mv = {abs(cm_shift) * 1e3:.3f}")
@@ -56,9 +76,10 @@ def modulator_figures(table, vdd, cycles=256, compared=8):
 
 def modulator(folder, vdd, cycles=256):
     """Figures of the modulator deck, with the supply current of the sequencer's gates added."""
-    table = waveform.read_table(folder / "modulator.txt", MODULATOR_COLUMNS)
+    table = modulator_table(folder)
     print("measuring modulator waveforms", file=sys.stderr)
-    start, stop, valid, missing = modulator_figures(table, vdd, cycles)
+    start, stop, valid, missing = modulator_figures(table, vdd, lambda points: dac_unit.unit_currents(folder, points),
+                                                    cycles)
 
     # supply of the analog blocks, then the sequencer's gates in their own short circuit
     time = table["time"]
@@ -74,9 +95,9 @@ def modulator(folder, vdd, cycles=256):
 
 def wakeup_short(folder, vdd, cycles=64):
     """Wake-up, state at valid and a short density window of the modulator at a short clock period."""
-    table = waveform.read_table(folder / "modulator.txt", MODULATOR_COLUMNS)
+    table = modulator_table(folder)
     print("measuring wake-up waveforms", file=sys.stderr)
-    missing = modulator_figures(table, vdd, cycles)[3]
+    missing = modulator_figures(table, vdd, lambda points: dac_unit.unit_currents(folder, points), cycles)[3]
     print(f"cpu_minutes = {waveform.analysis_seconds(folder / 'run.log') / 60:.2f}")
     if missing:
         raise MeasureError(f"{missing} of {cycles} cycles lost their DAC pulse or carried the wrong one")

@@ -9,8 +9,12 @@ class MeasureError(Exception):
     """A waveform that cannot give the figure asked for."""
 
 
-def read_table(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, names, aliases=None):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    aliases gives another header name for a column, read where the first is absent.
+    """
+    aliases = aliases or {}
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
@@ -26,9 +30,10 @@ def read_table(path, names):
         raise MeasureError(f"{path}: expected {len(header)} columns of data")
     columns = {}
     for name in names:
-        if name.lower() not in header:
+        found = [word for word in (name, aliases.get(name)) if word and word.lower() in header]
+        if not found:
             raise MeasureError(f"{path}: no column {name} (has {' '.join(header)})")
-        columns[name] = data[:, header.index(name.lower())]
+        columns[name] = data[:, header.index(found[0].lower())]
     if not np.all(np.diff(columns[names[0]]) >= 0):
         raise MeasureError(f"{path}: {names[0]} is not monotonic")
     return columns
@@ -172,12 +177,8 @@ def read_bits(time, clock, bits, edges, vdd, settle=0.5):
     return levels > vdd / 2
 
 
-def dac_charges(time, source_current, sink_current, up, dn, vdd, begin, end):
-    """Source and sink charge per DAC pulse over a window: mean cascode current times mean pulse width.
-
-    The cascodes carry their current all the time, to x1 during a pulse and to vdump outside it, so
-    their mean over the window is the current of each pulse without the common-mode motion of x1.
-    """
+def mean_pulse_width(time, up, dn, vdd, begin, end):
+    """Mean width of the up and dn pulses that start in a window."""
     widths = []
     for drive in (up, dn):
         starts, ends = pulses(time, drive, vdd)
@@ -185,10 +186,7 @@ def dac_charges(time, source_current, sink_current, up, dn, vdd, begin, end):
         widths.extend(ends[inside] - starts[inside])
     if not widths:
         raise MeasureError("no DAC pulse in the window")
-    width = float(np.mean(widths))
-    source = abs(mean_between(time, source_current, begin, end)) * width
-    sink = abs(mean_between(time, sink_current, begin, end)) * width
-    return source, sink
+    return float(np.mean(widths))
 
 
 def analysis_seconds(log_path):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import waveform
-from measure.__main__ import SINK_CURRENT, SOURCE_CURRENT, main, modulator_figures, overload_figures
+from measure.__main__ import DAC_COLUMNS, main, modulator_figures, overload_figures
 from measure.waveform import MeasureError
 
 VDD = 1.8
@@ -101,7 +101,7 @@ def test_modulator_figures(capsys):
     valid = np.where(time >= 29.5 * PERIOD, VDD, 0.0)
     enable = np.where(time >= 1e-6, VDD, 0.0)
 
-    # the source starts 2 % strong, the sink 1 % weak, x1 common mode 30 mV high, vdump 10 mV low
+    # the source starts 2 % strong, the sink 1.4 % weak, x1 common mode 30 mV high, vdump 10 mV low
     settle = np.exp(-(time - 30 * PERIOD) / 2e-6)
     scale = np.where(time > 30 * PERIOD, settle, 1.0)
     x1p = np.full_like(time, 0.9)
@@ -113,29 +113,36 @@ def test_modulator_figures(capsys):
              "i(vsupply)": np.full_like(time, -400e-6), "v(xdut.x1p)": x1p, "v(xdut.x1n)": x1n,
              "v(xdut.vdump)": 0.9 - np.where(time > 30 * PERIOD, 0.01 * settle, 0.0),
              "v(xdut.xcore.up)": up, "v(xdut.xcore.dn)": dn,
-             SOURCE_CURRENT: 34e-6 * (1 + 0.02 * scale), SINK_CURRENT: -30e-6 * (1 - 0.01 * scale)}
-    start, stop, valid_time, missing = modulator_figures(table, VDD, cycles=200)
+             DAC_COLUMNS[0]: 0.80 - 0.02 * scale, DAC_COLUMNS[1]: np.full_like(time, 1.4),
+             DAC_COLUMNS[2]: 0.70 - 0.01 * scale, DAC_COLUMNS[3]: np.full_like(time, 0.3)}
+
+    # stand-in units: 0.1 mA/V of source gate drive, 0.1 mA/V of sink gate voltage, drains ignored
+    def units(points):
+        return [(1e-4 * (VDD - pgate), 1e-4 * ngate) for pgate, _, ngate, _ in points]
+
+    start, stop, valid_time, missing = modulator_figures(table, VDD, units, cycles=200)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["ones_density"]) == pytest.approx(0.75)
     assert missing == 0 and printed["missing_pulses"] == "0"
     assert float(printed["enable_to_valid_us"]) == pytest.approx(29.5 * 0.1 - 1.0, abs=1e-3)
     assert float(printed["pulse_width_min_ns"]) == pytest.approx(34.0, abs=0.3)
     assert float(printed["vdump_at_valid_mv"]) == pytest.approx(10 * 0.95, rel=0.05)
+    # the source gate starts 20 mV low, 2 % of the unit's 1.0 V drive, the sink gate 10 mV low, 1.4 %
     opening = 2e-6 / (8 * PERIOD) * (1 - np.exp(-8 * PERIOD / 2e-6))
     assert float(printed["dac_source_at_valid_pct"]) == pytest.approx(2 * opening, rel=0.03)
-    assert float(printed["dac_sink_at_valid_pct"]) == pytest.approx(1 * opening, rel=0.03)
+    assert float(printed["dac_sink_at_valid_pct"]) == pytest.approx(100 * 0.01 / 0.7 * opening, rel=0.03)
 
     # with equal source and sink the common mode shows alone
     table["v(xdut.x1p)"] = 0.9 + offset + np.cumsum(np.where(np.diff(up, prepend=0) < 0, 0.1, 0.0))
     table["v(xdut.x1n)"] = 0.9 + offset - np.cumsum(np.where(np.diff(up, prepend=0) < 0, 0.1, 0.0))
-    modulator_figures(table, VDD, cycles=200)
+    modulator_figures(table, VDD, units, cycles=200)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["x1_cm_at_valid_mv"]) == pytest.approx(30 * np.exp(-PERIOD / 2e-6), rel=0.03)
     assert start == pytest.approx(30 * PERIOD, abs=1e-9)
 
     # a lost pulse is counted
     table["v(xdut.xcore.up)"] = np.where((time > 100 * PERIOD) & (time < 101 * PERIOD), 0.0, up)
-    assert modulator_figures(table, VDD, cycles=200)[3] == 1
+    assert modulator_figures(table, VDD, units, cycles=200)[3] == 1
 
 
 def test_modulator_without_data_fails(tmp_path):
@@ -246,24 +253,17 @@ def test_pulse_check_counts_a_second_pulse():
     assert waveform.pulse_check(time, edges, bits, extra, dn, VDD)[0] == 1
 
 
-def test_dac_charges_from_cascode_currents():
+def test_mean_pulse_width():
     bits = np.array([1, 0, 1, 1, 0, 1])
     time, up, dn, edges = drives(bits, width=34e-9)
-    source_current = np.full_like(time, 36e-6)
-    sink_current = np.full_like(time, -30e-6)
-    source, sink = waveform.dac_charges(time, source_current, sink_current, up, dn, VDD, 0.0, edges[-1])
-    assert source == pytest.approx(36e-6 * 34e-9, rel=0.01)
-    assert sink == pytest.approx(30e-6 * 34e-9, rel=0.01)
-    swapped = waveform.dac_charges(time, sink_current, source_current, up, dn, VDD, 0.0, edges[-1])
-    assert swapped == pytest.approx((sink, source))
+    assert waveform.mean_pulse_width(time, up, dn, VDD, 0.0, edges[-1]) == pytest.approx(34e-9, rel=0.01)
 
     # a window holds only the pulses that start in it, so a wide first pulse is left out
     wide = np.where((time > 30e-9) & (time < 60e-9), VDD, up)
-    assert waveform.dac_charges(time, source_current, sink_current, wide, dn, VDD, 0.0, edges[-1])[0] > 37e-6 * 34e-9
-    assert waveform.dac_charges(time, source_current, sink_current, wide, dn, VDD, PERIOD, edges[-1])[0] == \
-        pytest.approx(36e-6 * 34e-9, rel=0.01)
+    assert waveform.mean_pulse_width(time, wide, dn, VDD, 0.0, edges[-1]) > 36e-9
+    assert waveform.mean_pulse_width(time, wide, dn, VDD, PERIOD, edges[-1]) == pytest.approx(34e-9, rel=0.01)
     with pytest.raises(MeasureError):
-        waveform.dac_charges(time, source_current, sink_current, up * 0, dn * 0, VDD, 0.0, edges[-1])
+        waveform.mean_pulse_width(time, up * 0, dn * 0, VDD, 0.0, edges[-1])
 
 
 def test_analysis_seconds(tmp_path):
