@@ -153,7 +153,44 @@ def gm1_hd3(folder, vdd):
     print(f"hd2_dbc = {waveform.harmonic_dbc(table['time'], table['iout'], 2):.2f}")
 
 
-BENCHES = {"modulator": modulator, "wakeup_short": wakeup_short, "overload": overload, "gm1_hd3": gm1_hd3}
+# bias lines of the two start-up cases: enable with the supply up, and a supply ramp
+STARTUP_LINES = {"vcm_v": "v({case}_vcm)", "vthr_v": "v({case}_vthr)", "vdump_v": "v({case}_vdump)",
+                 "ib_int1_ua": "i(v.x{case}.vm1)", "ib_int2_ua": "i(v.x{case}.vm2)", "ib_gres_ua": "i(v.x{case}.vmg)",
+                 "ib_sum_ua": "i(v.x{case}.vms)", "ib_dac_ua": "i(v.x{case}.vmd)", "ib_ramp_ua": "i(v.x{case}.vmr)"}
+STARTUP_CASES = {"en": ("enable", 100e-9), "rp": ("ramp", 1.1e-6)}
+
+
+def startup_figures(table, vdd):
+    """Settled levels of the enable case and the settling time of each case, the slower line of each."""
+    time = table["time"]
+    edges = waveform.crossings(time, table["v(clk_s)"], vdd / 2)
+    slowest = {}
+    for case, (label, stimulus) in STARTUP_CASES.items():
+        slowest[label] = 0.0
+        for figure, column in STARTUP_LINES.items():
+            settle, final = waveform.cycle_settling(time, table[column.format(case=case)], edges, stimulus)
+            slowest[label] = max(slowest[label], settle)
+            if case == "en":
+                scale = 1e6 if figure.endswith("_ua") else 1.0
+                print(f"{figure} = {final * scale:.5g}")
+    start, stop = edges[-2], edges[-1]
+    print(f"vref_ua = {-waveform.mean_between(time, table['i(vref_en)'], start, stop) * 1e6:.4f}")
+    print(f"bias_supply_ua = {waveform.mean_between(time, table['i(v.xen.vmb)'], start, stop) * 1e6:.3f}")
+    for label, settle in slowest.items():
+        print(f"settle_{label}_us = {settle * 1e6:.4f}")
+    print(f"settle_us = {max(slowest.values()) * 1e6:.4f}")
+
+
+def startup(folder, vdd):
+    """Figures of the bias start-up deck."""
+    columns = ["time", "v(clk_s)", "i(vref_en)", "i(v.xen.vmb)"]
+    columns += [column.format(case=case) for case in STARTUP_CASES for column in STARTUP_LINES.values()]
+    table = waveform.read_table(folder / "startup.txt", columns)
+    print("measuring bias start-up waveforms", file=sys.stderr)
+    startup_figures(table, vdd)
+
+
+BENCHES = {"modulator": modulator, "wakeup_short": wakeup_short, "overload": overload, "gm1_hd3": gm1_hd3, "startup": startup}
 
 
 def main(argv=None):

@@ -189,6 +189,25 @@ def mean_pulse_width(time, up, dn, vdd, begin, end):
     return float(np.mean(widths))
 
 
+def cycle_settling(time, value, edges, stimulus, tolerance=0.01):
+    """Time from the stimulus to the end of the last clock cycle whose mean lies beyond tolerance of the
+    last cycle's mean; one cycle if every cycle after the stimulus lies within it.
+
+    A running clock kicks the bias lines every cycle, so the line is judged on its cycle means.
+    """
+    edges = np.asarray(edges)
+    edges = edges[edges >= stimulus]
+    if len(edges) < 3:
+        raise MeasureError(f"fewer than two clock cycles after {stimulus:g} s")
+    means = np.array([mean_between(time, value, begin, end) for begin, end in zip(edges[:-1], edges[1:])])
+    final = means[-1]
+    if final == 0:
+        raise MeasureError("the settled value is zero, so a relative tolerance has no meaning")
+    outside = np.nonzero(np.abs(means - final) > tolerance * abs(final))[0]
+    last_end = edges[outside[-1] + 1] if len(outside) else edges[1]
+    return float(last_end - stimulus), float(final)
+
+
 def analysis_seconds(log_path):
     """CPU time of the analyses that ngspice reports with 'rusage time'."""
     path = Path(log_path)

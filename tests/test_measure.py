@@ -314,3 +314,78 @@ def test_gm1_hd3_garbled_record_fails(tmp_path):
     assert main(["gm1_hd3", "--folder", str(tmp_path), "--vdd", "1.8"]) == 1
     (tmp_path / "gm1_hd3.txt").write_text("time other\n0 1e-6\n2.5e-8 2e-6\n")
     assert main(["gm1_hd3", "--folder", str(tmp_path), "--vdd", "1.8"]) == 1
+
+
+def clocked_line(final, start, tau, ripple, cycles=40, steps=50):
+    """A line that settles exponentially from start to final, with a sawtooth kick every cycle."""
+    time = np.arange(cycles * steps + 1) * PERIOD / steps
+    phase = (time % PERIOD) / PERIOD
+    clock = np.where(phase < 0.5, VDD, 0.0)
+    value = final + (start - final) * np.exp(-time / tau) + ripple * (phase - 0.5)
+    return time, clock, value
+
+
+def test_cycle_settling_ignores_the_clock_ripple():
+    # settled from the start, with a kick of 10 % a cycle: the end of the first whole cycle
+    time, clock, value = clocked_line(1.0, 1.0, 1e-9, 0.1)
+    edges = waveform.crossings(time, clock, VDD / 2)
+    settle, final = waveform.cycle_settling(time, value, edges, 0.0)
+    assert final == pytest.approx(1.0, rel=1e-3)
+    assert settle == pytest.approx(edges[1], rel=1e-6)
+
+
+def test_cycle_settling_times_an_exponential():
+    # from 0 to 1 with tau = 3 periods: beyond 1 % until about 4.6 tau
+    tau = 3 * PERIOD
+    time, clock, value = clocked_line(1.0, 0.0, tau, 0.05)
+    edges = waveform.crossings(time, clock, VDD / 2)
+    settle, _ = waveform.cycle_settling(time, value, edges, 0.0)
+    assert 4.0 * tau < settle < 5.6 * tau
+    # a slower line settles later, and a falling one alike
+    slower, _ = waveform.cycle_settling(*clocked_line(1.0, 0.0, 2 * tau, 0.05)[::2], edges, 0.0)
+    falling, _ = waveform.cycle_settling(*clocked_line(1.0, 2.0, tau, 0.05)[::2], edges, 0.0)
+    assert slower > 1.8 * settle
+    assert falling == pytest.approx(settle, abs=1.01 * PERIOD)
+
+
+def test_cycle_settling_starts_at_the_stimulus():
+    tau = 3 * PERIOD
+    time, clock, value = clocked_line(1.0, 0.0, tau, 0.0)
+    edges = waveform.crossings(time, clock, VDD / 2)
+    early, _ = waveform.cycle_settling(time, value, edges, 0.0)
+    late, _ = waveform.cycle_settling(time, value, edges, 5 * PERIOD)
+    assert late == pytest.approx(early - 5 * PERIOD, abs=1.01 * PERIOD)
+
+
+def test_cycle_settling_needs_cycles_and_a_level():
+    time, clock, value = clocked_line(1.0, 1.0, 1e-9, 0.0, cycles=4)
+    edges = waveform.crossings(time, clock, VDD / 2)
+    with pytest.raises(MeasureError):
+        waveform.cycle_settling(time, value, edges, 3 * PERIOD)
+    with pytest.raises(MeasureError):
+        waveform.cycle_settling(time, 0 * value, edges, 0.0)
+
+
+def test_startup_reports_the_slower_case(tmp_path, capsys):
+    from measure.__main__ import STARTUP_CASES, STARTUP_LINES, startup
+    tau = 2 * PERIOD
+    time, clock, _ = clocked_line(1.0, 1.0, tau, 0.0, cycles=40)
+    columns = {"time": time, "v(clk_s)": clock, "i(vref_en)": -2.9e-6 + 0 * time, "i(v.xen.vmb)": 56e-6 + 0 * time}
+    for case, (_, stimulus) in STARTUP_CASES.items():
+        for figure, column in STARTUP_LINES.items():
+            final = 5e-6 if figure.endswith("_ua") else 0.9
+            # the ramp case's dac line settles slowest, from 1.1 us on
+            slow = 3 * tau if (case, figure) == ("rp", "ib_dac_ua") else tau
+            since = np.clip(time - stimulus, 0, None)
+            columns[column.format(case=case)] = final * (1 - np.exp(-since / slow)) + (time < stimulus) * 0.0
+    write_table(tmp_path / "startup.txt", columns)
+    startup(tmp_path, VDD)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["ib_dac_ua"]) == pytest.approx(5.0, rel=1e-3)
+    assert float(printed["vref_ua"]) == pytest.approx(2.9, rel=1e-3)
+    assert float(printed["settle_ramp_us"]) > 2.5 * float(printed["settle_enable_us"])
+    assert float(printed["settle_us"]) == float(printed["settle_ramp_us"])
+
+
+def test_startup_fails_without_its_table(tmp_path):
+    assert main(["startup", "--folder", str(tmp_path), "--vdd", "1.8"]) == 1
