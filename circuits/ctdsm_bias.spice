@@ -74,10 +74,12 @@ xout_ramp ib_ramp dgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.3 l=8.4 ad=2.7 a
 xout_dac ib_dac dgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.07 l=8.4 ad=4.08 as=4.08 pd=28.72 ps=28.72 ; 9.37 uA, I_dac / 3.5, sets the half-scale density to about 0.737
 
 * dump buffer, unity follower of vcm
-xdu_tail dutail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 nf=4 l=2 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; 4 uA
-xdu_inp pdump vcm dutail vss sky130_fd_pr__nfet_01v8 w=8 nf=2 l=0.5 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xdu_inn vdump dump_sense dutail vss sky130_fd_pr__nfet_01v8 w=8 nf=2 l=0.5 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xdu_ldp pdump pdump vdd vdd sky130_fd_pr__pfet_01v8 w=4 nf=2 l=1 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xdu_ldn vdump pdump vdd vdd sky130_fd_pr__pfet_01v8 w=4 nf=2 l=1 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* The DAC dumps 34.5 uA from each side into vdump, and at wake-up its source and sink reach their
+* levels at different times. The tail is 16 uA so that the buffer holds vdump through most of that.
+xdu_tail dutail nbias vss vss sky130_fd_pr__nfet_01v8 w=32 nf=16 l=2 ad=4.64 as=5.22 pd=36.6 ps=41.2 ; 16 uA
+xdu_inp pdump vcm dutail vss sky130_fd_pr__nfet_01v8 w=32 nf=8 l=0.5 ad=4.64 as=5.8 pd=34.3 ps=42.9
+xdu_inn vdump dump_sense dutail vss sky130_fd_pr__nfet_01v8 w=32 nf=8 l=0.5 ad=4.64 as=5.8 pd=34.3 ps=42.9
+xdu_ldp pdump pdump vdd vdd sky130_fd_pr__pfet_01v8 w=16 nf=8 l=1 ad=2.32 as=2.9 pd=18.3 ps=22.9
+xdu_ldn vdump pdump vdd vdd sky130_fd_pr__pfet_01v8 w=16 nf=8 l=1 ad=2.32 as=2.9 pd=18.3 ps=22.9
 xdu_dec vss vdump vss vss sky130_fd_pr__nfet_01v8 w=12 nf=2 l=10 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; 1 pF takes the switching edges
 .ends ctdsm_bias_core
