@@ -131,6 +131,38 @@ First integrator common mode in the loop
    the DC gain at ss_hot 1.4 dB, because the fold sources have about 0.16 V across them at 1.62 V. A
    lower cascode bias restored 51.5 dB there but took gm1_hd3 to -58.5 dBc, so it was not kept.
 
+First integrator noise and DC gain
+   The integrator as first drawn gave 36.7 uVrms at 27 C (int1_noise) and 48.1 dB of DC gain at
+   ss_hot (loops), where the folding sources keep about 0.16 V at 1.62 V. Longer output cascodes gave
+   34.17 uVrms but took gm1_hd3 to -59.53 dBc at ss_hot and the core to 352,156 um². Folding-source
+   degeneration cut to 0.14 V with wider cascodes gave 35.43 uVrms. The kept change leaves the
+   cascodes as drawn and makes these changes:
+
+   * The native input pair is 80 um in 16 fingers.
+   * The folding-source degeneration is cut to 0.14 V, with the replica, the boost replica and the
+     error pair's finger copies scaled to match. The cascode bias resistor is left as it was, so the
+     folding sources gain the 36 mV.
+   * Every NMOS unit runs at about 0.30 V, and the sinks and their copies (cfb, the matching diode and
+     the NMOS cascode bias) carry 1.5 times their resistors.
+   * The sink gate buffer and its matching follower are four times wider.
+
+   The degeneration was lengthened from 88 to 89.75 um a side, because the wider pair's 2/gm is lower
+   and its body effect changes. With x1 held at 0.9 V and the bias from ctdsm_bias, the integrator's
+   transconductance is 18.63 uS at tt in both designs (scratch bench). On the schematic the change
+   gives 34.50 uVrms at 27 C (39.29 at 105 C) and the figures below, and the integrator draws
+   150.1 uA at tt (151.4 uA before).
+
+   ==========================  ========  ========  ========  ========
+   Schematic                   tt        ss_hot    ss_cold   ff_cold
+   ==========================  ========  ========  ========  ========
+   int1_dc_gain (dB)           55.00     51.28     55.45     57.38
+   gm1_hd3 (dBc)               -65.76    -61.26    -76.10    -68.81
+   int1_cmfb_pm (deg)          70.39     74.45     67.66     69.49
+   ==========================  ========  ========  ========  ========
+
+   The drawn core grows to 331.1 by 1054.7 um (349,188 um²) with the floorplan unchanged, and DRC and
+   LVS stay clean.
+
 Bias
 ----
 
