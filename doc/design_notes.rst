@@ -148,9 +148,12 @@ First integrator noise and DC gain
 
    The degeneration was lengthened from 88 to 89.75 um a side, because the wider pair's 2/gm is lower
    and its body effect changes. With x1 held at 0.9 V and the bias from ctdsm_bias, the integrator's
-   transconductance is 18.63 uS at tt in both designs (scratch bench). On the schematic the change
+   transconductance is 18.63 uS at tt in both designs (scratch bench), and the gain bench on the
+   extracted core gives a density of 0.74357 at 27 C against 0.74367 before. The wider pair also
+   moves the gain's temperature coefficient at tt from -309 to -227 ppm/K. On the schematic the change
    gives 34.50 uVrms at 27 C (39.29 at 105 C) and the figures below, and the integrator draws
-   150.1 uA at tt (151.4 uA before).
+   150.1 uA at tt (151.4 uA before). Over its 8 mismatch samples at tt, gm1_hd3 lies between -66.44
+   and -64.05 dBc.
 
    ==========================  ========  ========  ========  ========
    Schematic                   tt        ss_hot    ss_cold   ff_cold
@@ -161,7 +164,21 @@ First integrator noise and DC gain
    ==========================  ========  ========  ========  ========
 
    The drawn core grows to 331.1 by 1054.7 um (349,188 um²) with the floorplan unchanged, and DRC and
-   LVS stay clean.
+   LVS stay clean. The modulator on the extracted core then gives the figures below, with those of the
+   core as drawn before in parentheses. Why the state at valid improves at the slow corners has not
+   been analysed yet.
+
+   ================================  ================  ================  ================
+   Extracted core                    tt                ss_hot            ss_cold
+   ================================  ================  ================  ================
+   Ones-density                      0.742 (0.746)     0.711 (0.715)     0.719 (0.719)
+   x1_cm_at_valid_mv                 37.6 (47.1)       15.8 (75.3)       32.6 (126.2)
+   vdump_at_valid_mv                 11.3 (8.5)        10.9              20.2 (24.3)
+   DAC source at valid (%)           1.60 (1.70)       1.84 (1.90)       0.44 (1.40)
+   DAC sink at valid (%)             0.09 (0.08)       0.01              0.00 (1.10)
+   Missing pulses                    0                 0                 0
+   supply_ua                         383.6 (385.7)     342.6             330.0
+   ================================  ================  ================  ================
 
 Bias
 ----
