@@ -165,20 +165,24 @@ First integrator noise and DC gain
 
    The drawn core grows to 331.1 by 1054.7 um (349,188 um²) with the floorplan unchanged, and DRC and
    LVS stay clean. The modulator on the extracted core then gives the figures below, with those of the
-   core as drawn before in parentheses. Why the state at valid improves at the slow corners has not
-   been analysed yet.
+   core as drawn before in parentheses. The state at valid improves at tt and the slow corners, but
+   x1's common mode at valid is 171.3 mV from its final value at ff_cold, against 78.4 mV before.
+   Neither change has been analysed yet.
 
-   ================================  ================  ================  ================
-   Extracted core                    tt                ss_hot            ss_cold
-   ================================  ================  ================  ================
-   Ones-density                      0.742 (0.746)     0.711 (0.715)     0.719 (0.719)
-   x1_cm_at_valid_mv                 37.6 (47.1)       15.8 (75.3)       32.6 (126.2)
-   vdump_at_valid_mv                 11.3 (8.5)        10.9              20.2 (24.3)
-   DAC source at valid (%)           1.60 (1.70)       1.84 (1.90)       0.44 (1.40)
-   DAC sink at valid (%)             0.09 (0.08)       0.01              0.00 (1.10)
-   Missing pulses                    0                 0                 0
-   supply_ua                         383.6 (385.7)     342.6             330.0
-   ================================  ================  ================  ================
+   ==========================  =============  =============  =============  =============
+   Extracted core              tt             ss_hot         ss_cold        ff_cold
+   ==========================  =============  =============  =============  =============
+   Ones-density                0.742 (0.746)  0.711 (0.715)  0.719 (0.719)  0.793 (0.793)
+   x1_cm_at_valid_mv           37.6 (47.1)    15.8 (75.3)    32.6 (126.2)   171.3 (78.4)
+   vdump_at_valid_mv           11.3 (8.5)     10.9           20.2 (24.3)    0.9
+   DAC source at valid (%)     1.60 (1.70)    1.84 (1.90)    0.44 (1.40)    1.80 (1.51)
+   DAC sink at valid (%)       0.09 (0.08)    0.01           0.00 (1.10)    0.99
+   Missing pulses              0              0              0              0
+   supply_ua                   383.6 (385.7)  342.6          330.0          438.9
+   ==========================  =============  =============  =============  =============
+
+   The wakeup_short bench at 0.9 Ts and ss_cold gives 35.1 mV for x1's common mode (53.3 mV before),
+   0.79 % for the DAC (1.62 % before) and 10.3 mV for the dump node.
 
 Bias
 ----
