@@ -131,6 +131,59 @@ First integrator common mode in the loop
    the DC gain at ss_hot 1.4 dB, because the fold sources have about 0.16 V across them at 1.62 V. A
    lower cascode bias restored 51.5 dB there but took gm1_hd3 to -58.5 dBc, so it was not kept.
 
+First integrator noise and DC gain
+   The integrator as first drawn gave 36.7 uVrms at 27 C (int1_noise) and 48.1 dB of DC gain at
+   ss_hot (loops), where the folding sources keep about 0.16 V at 1.62 V. Longer output cascodes gave
+   34.17 uVrms but took gm1_hd3 to -59.53 dBc at ss_hot and the core to 352,156 um². Folding-source
+   degeneration cut to 0.14 V with wider cascodes gave 35.43 uVrms. The kept change leaves the
+   cascodes as drawn and makes these changes:
+
+   * The native input pair is 80 um in 16 fingers.
+   * The folding-source degeneration is cut to 0.14 V, with the replica, the boost replica and the
+     error pair's finger copies scaled to match. The cascode bias resistor is left as it was, so the
+     folding sources gain the 36 mV.
+   * Every NMOS unit runs at about 0.30 V, and the sinks and their copies (cfb, the matching diode and
+     the NMOS cascode bias) carry 1.5 times their resistors.
+   * The sink gate buffer and its matching follower are four times wider.
+
+   The degeneration was lengthened from 88 to 89.75 um a side, because the wider pair's 2/gm is lower
+   and its body effect changes. With x1 held at 0.9 V and the bias from ctdsm_bias, the integrator's
+   transconductance is 18.63 uS at tt in both designs (scratch bench), and the gain bench on the
+   extracted core gives a density of 0.74357 at 27 C against 0.74367 before. The wider pair also
+   moves the gain's temperature coefficient at tt from -309 to -227 ppm/K. On the schematic the change
+   gives 34.50 uVrms at 27 C (39.29 at 105 C) and the figures below, and the integrator draws
+   150.1 uA at tt (151.4 uA before). Over its 8 mismatch samples at tt, gm1_hd3 lies between -66.44
+   and -64.05 dBc.
+
+   ==========================  ========  ========  ========  ========
+   Schematic                   tt        ss_hot    ss_cold   ff_cold
+   ==========================  ========  ========  ========  ========
+   int1_dc_gain (dB)           55.00     51.28     55.45     57.38
+   gm1_hd3 (dBc)               -65.76    -61.26    -76.10    -68.81
+   int1_cmfb_pm (deg)          70.39     74.45     67.66     69.49
+   ==========================  ========  ========  ========  ========
+
+   The drawn core grows to 331.1 by 1054.7 um (349,188 um²) with the floorplan unchanged, and DRC and
+   LVS stay clean. The modulator on the extracted core then gives the figures below, with those of the
+   core as drawn before in parentheses. The state at valid improves at tt and the slow corners, but
+   x1's common mode at valid is 171.3 mV from its final value at ff_cold, against 78.4 mV before.
+   Neither change has been analysed yet.
+
+   ==========================  =============  =============  =============  =============
+   Extracted core              tt             ss_hot         ss_cold        ff_cold
+   ==========================  =============  =============  =============  =============
+   Ones-density                0.742 (0.746)  0.711 (0.715)  0.719 (0.719)  0.793 (0.793)
+   x1_cm_at_valid_mv           37.6 (47.1)    15.8 (75.3)    32.6 (126.2)   171.3 (78.4)
+   vdump_at_valid_mv           11.3 (8.5)     10.9           20.2 (24.3)    0.9
+   DAC source at valid (%)     1.60 (1.70)    1.84 (1.90)    0.44 (1.40)    1.80 (1.51)
+   DAC sink at valid (%)       0.09 (0.08)    0.01           0.00 (1.10)    0.99
+   Missing pulses              0              0              0              0
+   supply_ua                   383.6 (385.7)  342.6          330.0          438.9
+   ==========================  =============  =============  =============  =============
+
+   The wakeup_short bench at 0.9 Ts and ss_cold gives 35.1 mV for x1's common mode (53.3 mV before),
+   0.79 % for the DAC (1.62 % before) and 10.3 mV for the dump node.
+
 Bias
 ----
 
