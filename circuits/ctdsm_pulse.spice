@@ -36,12 +36,12 @@ xmp_rampc ramp pcas pmid1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.3
 * lengthens td2 by 6.6 ns at tt; the capacitor is 78 % of its schematic-centred size, so
 * that the extracted td2 is about 34 ns.
 * 49 um2 NMOS gate
-xcn_ramp1 vss ramp vss vss sky130_fd_pr__nfet_01v8 w=8 l=3.04 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcn_ramp2 vss ramp vss vss sky130_fd_pr__nfet_01v8 w=8 l=3.04 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcn_ramp1 vss ramp vss vss sky130_fd_pr__nfet_01v8 w=8 l=3.28 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcn_ramp2 vss ramp vss vss sky130_fd_pr__nfet_01v8 w=8 l=3.28 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 127 um2 PMOS
-xcp_ramp1 vss ramp vss vss sky130_fd_pr__pfet_01v8 w=8 l=5.31 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcp_ramp2 vss ramp vss vss sky130_fd_pr__pfet_01v8 w=8 l=5.31 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcp_ramp3 vss ramp vss vss sky130_fd_pr__pfet_01v8 w=8 l=5.31 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcp_ramp1 vss ramp vss vss sky130_fd_pr__pfet_01v8 w=8 l=6.24 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcp_ramp2 vss ramp vss vss sky130_fd_pr__pfet_01v8 w=8 l=6.24 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcp_ramp3 vss ramp vss vss sky130_fd_pr__pfet_01v8 w=8 l=6.24 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * ramp reset
 * The ramp is held until delay_clock falls, so the detector and the latch's clear stay asserted for the
 * rest of the clock's high phase. Where td2 outlasts that phase, the delay cell still holds the clear for
@@ -52,18 +52,20 @@ xand_reset pulse_b pulse_late_b delay_b vss vss vdd vdd ramp_reset sky130_fd_sc_
 xmn_reset ramp ramp_reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * threshold detector
-* 12 uA tail
+* 24 uA tail
 xmp_tail1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp_tail2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 8 um2 pair; larger loads slowed the detector by 6 ns
+xmp_tail3 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_tail4 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp_inramp detect_a ramp tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp_inthr detect_b vthr tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn_loada detect_a detect_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn_loadb detect_b detect_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_loada detect_a detect_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_loadb detect_b detect_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * same as loadb, trips at balance
-xmn_gain detect_c detect_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 6 uA, flows only while tripped
-xmp_gain detect_c pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_gain detect_c detect_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 12 uA, flows only while tripped
+xmp_gain1 detect_c pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_gain2 detect_c pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xinv_clear detect_c vss vss vdd vdd clear sky130_fd_sc_hd__inv_1
 xnor_reset clear pwr_onb vss vss vdd vdd reset_b sky130_fd_sc_hd__nor2_1
 

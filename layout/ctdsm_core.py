@@ -51,18 +51,20 @@ FLOORPLAN = [
                            "xdac.xmn_byp", "xdac.xmp_byp", "xdac.xcn_filt*", "xdac.xcp_filt*"])]),
     ("dac_res", [("row", ["xdac.xr*"])]),
     ("pulse_logic", [("cells", ["xpulse.*"])]),
+    # The ramp's bias mirrors sit in the delay row, which leaves the ramp row to the detector and the ramp.
     ("pulse_delay", [("row", ["xpulse.xmp_delay", "xpulse.xmp_delays", "xpulse.xmn_delays",
-                              "xpulse.xcn_delay*"])]),
+                              "xpulse.xcn_delay*", "xpulse.xmn_offn", "xpulse.xmp_offp",
+                              "xpulse.xmp_ref*", "xpulse.xrp_ref", "xpulse.xmn_ref*", "xpulse.xmn_fold*",
+                              "xpulse.xrn_ref"])]),
     # The detector's inverter and power-down clamps sit in the ramp row, in the order of the detector's
     # nodes, so that detect_b and detect_c stay short and in one channel: on spines they took 52 and
     # 60 fF and added 10 ns to td2.
     ("pulse_ramp", [("cells", ["xpulse.xinv_clear"]),
-                    ("row", ["xpulse.xmp_offc", "xpulse.xmp_gain", "xpulse.xmn_gain", "xpulse.xmn_offb",
+                    ("row", ["xpulse.xmp_offc", "xpulse.xmp_gain*", "xpulse.xmn_gain", "xpulse.xmn_offb",
                              "xpulse.xmn_loadb", "xpulse.xmn_loada", "xpulse.xmp_inthr",
-                             "xpulse.xmp_inramp", "xpulse.xmp_tail*", "xpulse.xmn_offn", "xpulse.xmp_offp",
+                             "xpulse.xmp_inramp", "xpulse.xmp_tail*",
                              "xpulse.xcn_ramp*", "xpulse.xcp_ramp*", "xpulse.xmn_reset",
-                             "xpulse.xmp_ramp*", "xpulse.xmp_ref*", "xpulse.xrp_ref",
-                             "xpulse.xmn_ref*", "xpulse.xmn_fold*", "xpulse.xrn_ref"])]),
+                             "xpulse.xmp_ramp*"])]),
     ("int1_pair", [("centroid", ["xint1.xcore.xin_p", "xint1.xcore.xin_n"])]),
     ("int1_tail", [("row", ["xint1.xcore.xtail_*", "xint1.xcore.xib"])]),
     ("int1_res", [("centroid", ["xint1.xcore.xrd_p", "xint1.xcore.xrd_n"])]),
