@@ -30,15 +30,14 @@ xmp_rampc ramp pcas pmid1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.3
 
 * ramp capacitor
 * The NMOS gate capacitance rises about 30 % from -40 to 105 C on the way to vthr, and the PMOS
-* capacitance (well tied to vss) falls about 22 %. Their area ratio of 0.38 makes the charge per
-* pulse fall with Gm1 (about -830 ppm/K), which holds the density gain flat without a PTAT share.
-* The drawn core's wiring adds about 70 fF to the ramp and 25 to 30 fF to each detector node, which
-* lengthens td2 by 6.6 ns at tt; the capacitor is 78 % of its schematic-centred size, so
-* that the extracted td2 is about 34 ns.
-* 49 um2 NMOS gate
+* capacitance (well tied to vss) falls about 24 %. Their area ratio of 0.35 makes the charge per
+* pulse fall with Gm1 (about -850 ppm/K), which holds the density gain flat without a PTAT share.
+* The ratio and the size are set on the extracted core, whose wiring adds about 50 fF to the ramp
+* and whose detector takes about 6 ns of td2 at tt, so the schematic alone gives a shorter pulse.
+* 52 um2 NMOS gate
 xcn_ramp1 vss ramp vss vss sky130_fd_pr__nfet_01v8 w=8 l=3.28 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcn_ramp2 vss ramp vss vss sky130_fd_pr__nfet_01v8 w=8 l=3.28 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 127 um2 PMOS
+* 150 um2 PMOS
 xcp_ramp1 vss ramp vss vss sky130_fd_pr__pfet_01v8 w=8 l=6.24 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcp_ramp2 vss ramp vss vss sky130_fd_pr__pfet_01v8 w=8 l=6.24 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcp_ramp3 vss ramp vss vss sky130_fd_pr__pfet_01v8 w=8 l=6.24 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -52,16 +51,21 @@ xand_reset pulse_b pulse_late_b delay_b vss vss vdd vdd ramp_reset sky130_fd_sc_
 xmn_reset ramp ramp_reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * threshold detector
+* The detector's delay rises with temperature at tt and ff but not at ss, so every ns of it spreads
+* the gain's temperature coefficient over the corners by about 30 ppm/K. It is kept short for that.
 * 24 uA tail
 xmp_tail1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp_tail2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp_tail3 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp_tail4 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 8 um2 pair; a wider pair loads the ramp with a gate capacitance of the wrong temperature slope
 xmp_inramp detect_a ramp tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp_inthr detect_b vthr tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* long loads for matching
 xmn_loada detect_a detect_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_loadb detect_b detect_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* same as loadb, trips at balance
+* detect_b sits near 0.2 V until the ramp passes vthr, and a low-threshold device with little gate
+* capacitance trips near 0.7 V, where a copy of the loads needed about 1 V.
 xmn_gain detect_c detect_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 12 uA, flows only while tripped
 xmp_gain1 detect_c pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -218,6 +218,57 @@ Detector wiring lengthened td2
    78 % of its size, so the extracted charge is 1.107 pC at tt, 1.178 pC at ss_cold and 1.045 pC at
    ss_hot (dac_charge, extracted), and the schematic alone now gives less charge than the drawn core.
 
+Detector delay in the gain's temperature coefficient
+   On the extracted core the density gain's coefficient was -311 ppm/K at tt, -27 at the slow corners
+   and -362 at ff_cold (bench gain). A scratch deck of the gain bench's circuit that times each part
+   of td2 at -40, 27 and 105 C (runs in build/scratch, not part of CI) showed the cause. Of the 34.2 ns
+   at tt, 24.5 ns is the ramp and 9.7 ns runs from the ramp passing vthr to the end of the pulse, and
+   that second part grew by 1.41 ns from -40 to 105 C at tt and by 1.26 ns at ff_cold's process, but by
+   only 0.46 ns at ss. Without that growth the coefficient would move by about -290 ppm/K at tt and ff
+   and -80 at ss, which is what the rows missed. detect_b sits near 0.2 V until the ramp passes vthr,
+   and the second stage, a copy of the loads, needed about 1 V there, which the detector's 6 uA
+   branch charged through 27 fF of wiring and the stage's gate. The logic after detect_c adds a steady
+   1.3 to 2.3 ns.
+
+   The scratch figures below predict the bench's coefficient from each part's charge per pulse, with
+   Gm1's share taken from the gain bench on the core as it was.
+
+   =====================================================  ===========  ==========================
+   Change, each on top of the one above                   Detector at  Coefficient, tt / ss / ff
+                                                          tt (ns)      (ppm/K, predicted)
+   =====================================================  ===========  ==========================
+   None (core as drawn before)                            9.7          -309 / -28 / -359
+   24 uA tail, 12 uA second stage, 2 by 1 um loads        8.3          -410 / -163 / -477
+   Low-threshold second stage, 2 by 0.15 um               5.8          -145 / +28 / -95
+   Loads 2 by 2 um for matching                           6.2          -157 / +8 / -75
+   =====================================================  ===========  ==========================
+
+   In the second step the ramp's bias mirrors moved to the delay row to make room, which shortened
+   the detector nodes to 15 to 18 fF and the ramp's wiring from 65 to 46 fF. Without that fixed
+   capacitance the ramp's own coefficient is less negative, which is why the second line is worse. Two more steps were not kept. A 32 um wide pair cut the detector
+   only to 6.0 ns, and its gate capacitance on the ramp moved the coefficient at tt to -506 ppm/K. A
+   36 uA tail gave 5.5 ns at tt, but at 105 C the detector then sped up at ss and ff, and the
+   predicted coefficient spanned -105 to +106 ppm/K once centred.
+
+   With the 2 by 2 um loads the detector still spreads the coefficient over the corners by about
+   160 ppm/K, so the ramp capacitor was set again to centre that spread. NMOS 2 x (8 um by 3.28 um) and
+   PMOS 3 x (8 um by 6.24 um) give -76.7 ppm/K at tt, +83.1 at ss_hot and +3.9 at ff_cold (bench gain,
+   extracted), with the half-scale density at 27 C at 0.7439, 0.7130 and 0.7855 against 0.7437, 0.7124
+   and 0.7830 before. The detector draws 12 uA more from vdd, and the core grows to 348,179 um² (347,078 before),
+   because pcas now needs a spine between the two rows.
+
+Charge per pulse under mismatch on the extracted core
+   Before the detector was made faster the charge per pulse varied by 2.20 % over the 8 samples at
+   tt (dac_charge, extracted) against 1.19 % on the schematic. With the detector above it varies by
+   2.70 %, but seven samples lie within 1.104 to 1.120 pC (0.55 %) and the eighth gives 1.029 pC. In
+   that sample the charges of the four cycles are 0.848, 1.093, 1.071 and 1.104 pC. Its pulse latch
+   came up set and started a pulse at 13.3 ns, before the first clock edge at 20.5 ns, because the
+   bench holds pwr_on high from the start and the latch has no reset until the ramp reaches vthr, so
+   the first cycle holds only part of that pulse. In the chip pwr_on rises after power-up and
+   resets the latch through pwr_onb. The draws of a sample follow the order of the netlist's devices,
+   so sample 8 is not the same draw as before the change. Counting the charge from the second cycle
+   would remove the artefact, and the row stays open until the bench does so.
+
 DAC currents in the extracted core
    The modulator's measurement read the DAC's source and sink from the cascodes' drain currents
    (``@m...[id]``), which the extracted core doesn't have: its devices are renumbered. Copies of the
