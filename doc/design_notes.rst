@@ -256,9 +256,10 @@ Detector delay in the gain's temperature coefficient
    extracted), with the half-scale density at 27 C at 0.7439, 0.7130 and 0.7855 against 0.7437, 0.7124
    and 0.7830 before. The detector draws 12 uA more from vdd, and the core grows to 348,179 um² (347,078 before),
    because pcas now needs a spine between the two rows. In the modulator on the extracted core the
-   density stays at 0.746 at tt and 0.793 at ff_cold, with pulses of 34.5 to 35.1 ns at tt, and the
-   supply current at tt rises from 385.7 to 402.6 uA (modulator). The low-threshold device leaks with vdd across it in power-down,
-   which raises the power-down current at ff and 105 C from 1.38 to 1.40 uA (powerdown).
+   density stays at 0.746 at tt, 0.715 at ss_hot and 0.793 at ff_cold, with pulses of 34.5 to
+   35.1 ns at tt, and the supply current at tt rises from 385.7 to 402.6 uA (modulator). The
+   low-threshold device leaks with vdd across it in power-down, which raises the power-down current
+   at ff and 105 C from 1.38 to 1.40 uA (powerdown).
 
 Charge per pulse under mismatch on the extracted core
    Before the detector was made faster the charge per pulse varied by 2.20 % over the 8 samples at
