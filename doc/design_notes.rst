@@ -227,6 +227,51 @@ DAC currents in the extracted core
    under both names, and a short second circuit of one source unit and one sink unit, at the run's
    corner and sample, gives their currents at each window's mean voltages.
 
+DAC source moving after valid in the extracted core
+   On the extracted core the DAC source at valid differed from its value at the end of the run by
+   1.40 to 1.90 % (modulator) and by 1.62 % at 0.9 Ts and ss_cold (wakeup_short), against 0.24 % on
+   the schematic. The waveforms showed that pgate rose by 3.8 mV at tt after the filters' bypass was
+   released, while pdiode stayed within 0.5 mV. A unit current moves by about 0.7 % for each mV on
+   pgate at ss_cold. The release is timed from the fall of int_rst, and bypass_b rises slowly, so at
+   tt and ss_cold it crosses valid or ends 2 us after it.
+
+   The bypass, the pseudo-resistors and the release timer stood in the spare rows at the top of the
+   core, about 1 mm from the DAC. Two faults of that wiring added up:
+
+   * bypass_b's spine ran beside pgate's and took 6.7 fF. Without that capacitance (a scratch run of
+     the extracted netlist at tt) pgate rose 1.4 mV instead of 3.8 mV after the release.
+   * The inner node of the PMOS pseudo-resistor carried 30 fF of wire. Its devices conduct a few nA,
+     so the node stayed 0.15 to 0.35 V above the line after wake-up and discharged into pgate for tens
+     of microseconds. On the schematic the inner nodes follow the line.
+
+   The routing of the filtered lines apart from every other wire (pgate to pdiode 107 to 32 fF, ngate
+   to x1n 50 to 17 fF) brought the sink within 1 % at three corners but not the source. The filter
+   devices and the release timer now have two rows of their own beside the DAC rows, one for the
+   bypass switches, the PMOS pseudo-resistor and the release inverter, and one for the hold node, the
+   NMOS pseudo-resistor and its replica. bypass_b, hold and the inner nodes are then local to their
+   channel. bypass_b to pgate falls to 2.3 fF, pdiode to pgate to 7.4 fF and the inner node to 3.9 fF,
+   and the core measures 348,504 um². Results on the extracted core:
+
+   ======================  ========  =========  ==========  ======  =====================
+   Figure                  Corner    Before     After       Limit   Bench
+   ======================  ========  =========  ==========  ======  =====================
+   DAC source at valid     tt        1.70 %     0.97 %      1 %     modulator
+   DAC source at valid     ss_cold   1.40 %     0.09 %      1 %     modulator
+   DAC sink at valid       tt        0.08 %     0.36 %      1 %     modulator
+   DAC sink at valid       ss_cold   1.10 %     0.06 %      1 %     modulator
+   Dump node at valid      tt        8.5 mV     0.8 mV      20 mV   modulator
+   Dump node at valid      ss_cold   24.3 mV    11.0 mV     20 mV   modulator
+   DAC source at valid     ss_cold   1.62 %     0.07 %      1 %     wakeup_short, 0.9 Ts
+   Dump node at valid      ss_cold   15.1 mV    1.5 mV      20 mV   wakeup_short, 0.9 Ts
+   ======================  ========  =========  ==========  ======  =====================
+
+   Note that tt keeps little margin. There the release still crosses valid, and pgate rises 1.4 mV
+   in the first 1.5 us after valid through the bypass switch's own gate overlap and the remaining
+   wire. The line can't be released much earlier, because pdiode comes within 1 mV of its final
+   level only about 0.6 us after int_rst falls, and valid follows 0.78 us after it. A reference that
+   settles faster during reset (a boost of the diode branches) would let the release end before
+   valid at every corner.
+
 Benches
 -------
 

@@ -48,8 +48,15 @@ FLOORPLAN = [
     ("dac_n", [("centroid", ["xdac.xmn_u[0-9]*", "xdac.xmn_d[0-9]*", "xdac.xmn_c[0-9]*"])]),
     ("dac_p", [("centroid", ["xdac.xmp_u[0-9]*", "xdac.xmp_d[0-9]*"])]),
     ("dac_misc", [("row", ["xdac.xmn_*cas", "xdac.xmp_*cas", "xdac.xms_*", "xdac.xoff_*",
-                           "xdac.xmn_byp", "xdac.xmp_byp", "xdac.xcn_filt*", "xdac.xcp_filt*"])]),
+                           "xdac.xcn_filt*", "xdac.xcp_filt*"])]),
     ("dac_res", [("row", ["xdac.xr*"])]),
+    # The filters' bypass, pseudo-resistors and release timer sit beside the DAC rows, so that their
+    # nodes stay short. From the spare rows, bypass_b's spine ran beside pgate and moved it 2.4 mV at
+    # the release, and 30 fF on the pseudo-resistor's inner node fed charge into pgate for microseconds.
+    ("dac_filter", [("row", ["xdac.xhold_inv*", "xdac.xbyp_c", "xdac.xmp_pbyp", "xdac.xmp_pres*",
+                             "xdac.xmp_nbyp"])]),
+    ("dac_hold", [("row", ["xdac.xhold_up", "xdac.xhold_c", "xdac.xhold_r", "xdac.xmp_nrep",
+                           "xdac.xmn_nrs*", "xdac.xmp_nres*"])]),
     ("pulse_logic", [("cells", ["xpulse.*"])]),
     ("pulse_delay", [("row", ["xpulse.xmp_delay", "xpulse.xmp_delays", "xpulse.xmn_delays",
                               "xpulse.xcn_delay*"])]),
