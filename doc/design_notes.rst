@@ -257,10 +257,16 @@ DAC source moving after valid in the extracted core
    ======================  ========  =========  ==========  ======  =====================
    DAC source at valid     tt        1.70 %     0.97 %      1 %     modulator
    DAC source at valid     ss_cold   1.40 %     0.09 %      1 %     modulator
+   DAC source at valid     ss_hot    1.90 %     0.55 %      1 %     modulator
+   DAC source at valid     ff_cold   1.51 %     0.46 %      1 %     modulator
    DAC sink at valid       tt        0.08 %     0.36 %      1 %     modulator
    DAC sink at valid       ss_cold   1.10 %     0.06 %      1 %     modulator
    Dump node at valid      tt        8.5 mV     0.8 mV      20 mV   modulator
    Dump node at valid      ss_cold   24.3 mV    11.0 mV     20 mV   modulator
+   DAC sink at valid       ss_hot               0.25 %      1 %     modulator
+   DAC sink at valid       ff_cold              0.28 %      1 %     modulator
+   Dump node at valid      ss_hot               5.1 mV      20 mV   modulator
+   Dump node at valid      ff_cold              0.1 mV      20 mV   modulator
    DAC source at valid     ss_cold   1.62 %     0.07 %      1 %     wakeup_short, 0.9 Ts
    Dump node at valid      ss_cold   15.1 mV    1.5 mV      20 mV   wakeup_short, 0.9 Ts
    ======================  ========  =========  ==========  ======  =====================
@@ -271,6 +277,11 @@ DAC source moving after valid in the extracted core
    level only about 0.6 us after int_rst falls, and valid follows 0.78 us after it. A reference that
    settles faster during reset (a boost of the diode branches) would let the release end before
    valid at every corner.
+
+   The charge rows hold on the new drawing (dac_charge, extracted): 0.10 % for the period shift and
+   0.13 % for the duty at tt, 0.14 % and 0.04 % at ss_cold, 1.108 pC and 1.179 pC per pulse, and the
+   pulse ends 43.1 ns (tt) and 30.3 ns (ss_cold) before the next edge. The circuit is unchanged, so
+   dac_noise stays at 11.4 uVrms.
 
 Benches
 -------
