@@ -54,7 +54,7 @@ cw_ib_ramp ib_ramp 0 10f
 * Tighten reltol, because at the default the step control leaves about 0.15% of noise on the charge
 * of a pulse, a third of the limit.
 .option reltol=3e-4
-.tran 20p 460n 0 100p
+.tran 20p 580n 0 100p
 .control
 save v(clk) v(xcore.up) v(xcore.dn) i(vx1p) i(vx1n) v(xcore.xpulse.reset_b) v(xcore.xpulse.delay_clock)
 
@@ -75,13 +75,15 @@ while run_index < 5
   echo "run $&run_index at period $&period_now s and duty $&duty_now"
   run
 
-  * take the first four cycles, two up and two down pulses
-  meas tran edge1 when v(clk)=half rise=1
+  * take four cycles, two up and two down pulses, after the first
+  * The bench starts from an operating point with pwr_on high, where the pulse latch may settle set and
+  * cut the first cycle's pulse short. On the chip pwr_on rises with the latch held clear.
   meas tran edge2 when v(clk)=half rise=2
   meas tran edge3 when v(clk)=half rise=3
   meas tran edge4 when v(clk)=half rise=4
   meas tran edge5 when v(clk)=half rise=5
-  compose edges values $&edge1 $&edge2 $&edge3 $&edge4 $&edge5
+  meas tran edge6 when v(clk)=half rise=6
+  compose edges values $&edge2 $&edge3 $&edge4 $&edge5 $&edge6
   let injected = (i(vx1n) - i(vx1p))/2
   let charge_sum = 0
   let cycle = 0
@@ -126,11 +128,11 @@ while run_index < 5
   let charge[run_index] = charge_now
   echo "run $&run_index charge per pulse $&charge_now C"
 
-  * time the end of the third pulse to the next edge at the short period
+  * time the end of the third measured pulse to the next edge at the short period
   if run_index eq 1
     let drive = v(xcore.up) + v(xcore.dn)
-    meas tran pulse_fall when drive=half fall=1 td=$&edge3
-    let pulse_end[0] = edge4 - pulse_fall
+    meas tran pulse_fall when drive=half fall=1 td=$&edge4
+    let pulse_end[0] = edge5 - pulse_fall
   end
   destroy all
   let run_index = run_index + 1

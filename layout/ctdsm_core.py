@@ -616,7 +616,7 @@ def main():
 
         # leave room for the channel above
         nets = {net for net, _ in pins}
-        y = top + 2000 + channel_tracks(nets) * TRACK_PITCH + 1200 + 1500
+        y = top + 2000 + channel_tracks(nets) * TRACK_PITCH + 1200 + 1200
         print(f"row {row['name']}: {len(row['items'])} items, {right / 1000:.1f} um wide")
 
     builder.route(ports)
