@@ -52,11 +52,13 @@ Row                     Contents
 ======================  =====================================================================
 DAC NMOS                sink, diode and copy units interleaved, 2 dummies each end
 DAC PMOS                source and diode units interleaved, 2 dummies each end, DAC resistors
-DAC other               cascodes, steering switches, line filters, power-down clamps
+DAC other               cascodes, steering switches, line filter capacitors, power-down clamps
+DAC filter              PMOS bypass and pseudo-resistor, NMOS bypass, release inverter
+DAC hold                release timer, NMOS replica and pseudo-resistor
 pulse logic             kit cells between tap cells
-td1 delay               td1 ramp source, switches and capacitors
+td1 delay               td1 ramp source, switches and capacitors, the ramp's bias mirrors
 td2 ramp                the detector's inverter and power-down clamps, the detector, ramp
-                        capacitors, ramp sources and their bias, kept together
+                        capacitors and ramp sources, kept together
 int1 pair               input pair in ABBA units with dummies, tails, degeneration resistors
                         (ABBA, one dummy each end), averaging resistors
 int1 folding sources    ABBA units in two rows, one dummy each end of each row
@@ -65,7 +67,12 @@ int1 capacitors         the four integration capacitors in ABBA order
 ======================  =====================================================================
 
 A device that the floorplan does not name is placed in a spare row at the top, and the script
-reports it.
+reports it. The floorplan names every device of the present schematics.
+
+The DAC's filter devices and release timer sit in two rows beside the DAC, so that their nodes stay
+short. From the spare rows, the spine of ``bypass_b`` ran beside ``pgate`` and the pseudo-resistor's
+inner node carried 30 fF, and the DAC's source moved 1.4 to 1.9 % after valid (design notes, "DAC
+source moving after valid in the extracted core").
 
 The detector's inverter and clamps share the ramp row so that the detector's nodes stay in one
 channel. With spines across the core they took 52 and 60 fF and lengthened td2 by 10 ns (design
@@ -120,7 +127,7 @@ figures from ``signoff sim signoff/ctdsm.toml dac_charge`` on the extracted core
 =====================================  ==========================================
 Figure                                 Value
 =====================================  ==========================================
-Area                                   333.1 x 1042.1 um (347,078 um2)
+Area                                   331.1 x 1056.6 um (349,817 um2)
 DRC, KLayout deck and Magic            no violation
 LVS                                    match
 Charge shift for a 10 % period shift   0.056 to 0.138 % over the four corners
@@ -130,5 +137,3 @@ Pulse end to next edge at 0.9 Ts       43.2 ns (tt), 30.3 ns (ss_cold)
 Layout fault clk_beside_vthr           caught, 1.11 % at tt
 =====================================  ==========================================
 
-Two rows of the drawing (about 19 devices, 292 um of row) hold devices that the floorplan does not
-place yet, because the schematics grew after the floorplan was written. The script prints them.
