@@ -122,7 +122,8 @@ Results
 -------
 
 The drawing figures and the fault come from ``signoff run signoff/ctdsm_core.toml``, and the charge
-figures from ``signoff sim signoff/ctdsm.toml dac_charge`` on the extracted core.
+figures from the dac_charge bench in ``signoff run signoff/ctdsm.toml --only spec`` on the extracted
+core.
 
 =====================================  ==========================================
 Figure                                 Value
@@ -130,10 +131,10 @@ Figure                                 Value
 Area                                   331.1 x 1056.6 um (349,817 um2)
 DRC, KLayout deck and Magic            no violation
 LVS                                    match
-Charge shift for a 10 % period shift   0.056 to 0.138 % over the four corners
-                                       (worst ss_cold), limit 0.5 %
-Charge per pulse                       1.107 pC (tt), 1.045 (ss_hot), 1.178 (ss_cold)
-Pulse end to next edge at 0.9 Ts       43.2 ns (tt), 30.3 ns (ss_cold)
+Charge shift for a 10 % period shift   0.014 to 0.103 % over the four corners
+                                       (worst ss_hot), limit 0.5 %
+Charge per pulse                       1.109 pC (tt), 1.032 (ss_hot), 1.181 (ss_cold)
+Pulse end to next edge at 0.9 Ts       39.7 ns (tt), 25.2 ns (ss_cold)
 Layout fault clk_beside_vthr           caught, 1.11 % at tt
 =====================================  ==========================================
 

@@ -208,6 +208,20 @@ DAC filters and wake-up
    pcas, and the bypass opens 0.45 us after int_rst falls, from a node that reset charges and a
    resistor discharges. The lines then take their level within 1 mV of the diodes.
 
+Bias start-up on the real loads
+   The start-up bench first loaded the bias with NMOS diodes in place of the blocks. With the blocks
+   themselves (the drawn core's extraction, both integrators, the summer and the comparator) and the
+   clock running, vthr is kicked by 65 mV and the DAC line by 6 % every cycle, so every line is now
+   judged on its cycle means. On those loads the dump node settled last, 1.09 us after enable at
+   ff_cold, 1.39 at tt, 1.68 at ss_hot and 1.97 at ss_cold, which missed the locked 1.5 us at the slow
+   corners. The DAC dumps 34.5 uA from each side into vdump, and vdump falls from 0.86 V to 0.41 V
+   about 0.8 us after enable before its 4 uA buffer recovers it. The likely cause is the DAC's sink
+   reaching its level before its source, which has not yet been shown node by node. The buffer now
+   runs at 16 uA, which gives 0.90 us at ff_cold, 1.09 at tt, 1.29 at ss_hot and 1.39 at ss_cold
+   (startup, extracted core). The dip itself remains, and the own 0.8 us row is not met. With this
+   buffer and the DAC's filter rows, vdump at valid lies within 3.4 mV at every corner (modulator),
+   against 11 mV at ss_cold with the filter rows alone.
+
 Charge per pulse under mismatch
    With the vref reference the DAC current varies by 0.74 % and the ramp current by 1.0 % (sigma), but
    the charge per pulse still varied by 3.8 %, because the pulse generator's ramp mirror used 4 um²
@@ -314,6 +328,12 @@ Detector delay in the gain's temperature coefficient
    low-threshold device leaks with vdd across it in power-down, which raises the power-down current
    at ff and 105 C from 1.38 to 1.40 uA (powerdown).
 
+   Joined with the first integrator's wider input pair, the coefficient moves by about +80 ppm/K at
+   every corner, to +8 at tt, +163 at the slow corners and +87 at ff_cold (gain, extracted). The
+   density gain is the charge per pulse against Gm1, so an equal shift at every corner points to
+   Gm1's own temperature slope, which has not been measured apart. The slow corners miss the row. Centring the spread again with the ramp capacitor's ratio would leave
+   about 155 ppm/K of spread against the 200 ppm/K window, and was not yet tried.
+
 Charge per pulse under mismatch on the extracted core
    Before the detector was made faster the charge per pulse varied by 2.20 % over the 8 samples at
    tt (dac_charge, extracted) against 1.19 % on the schematic. With the detector above it varies by
@@ -323,8 +343,10 @@ Charge per pulse under mismatch on the extracted core
    bench holds pwr_on high from the start and the latch has no reset until the ramp reaches vthr, so
    the first cycle holds only part of that pulse. In the chip pwr_on rises after power-up and
    resets the latch through pwr_onb. The draws of a sample follow the order of the netlist's devices,
-   so sample 8 is not the same draw as before the change. Counting the charge from the second cycle
-   would remove the artefact, and the row stays open until the bench does so.
+   so sample 8 is not the same draw as before the change. The bench now counts four cycles from the
+   second clock edge, because the first follows the operating point. On the merged core (wider first
+   integrator pair, 16 uA dump buffer, DAC filter rows) the 8 samples give 1.083 to 1.142 pC, 
+   1.79 % sigma over mean, and the row is still missed.
 
 DAC currents in the extracted core
    The modulator's measurement read the DAC's source and sink from the cascodes' drain currents

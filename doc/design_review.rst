@@ -57,7 +57,8 @@ that covers it. A row whose bench is not built yet names the place where it will
      - medium
      - The sequencer counts equal bits and, past a run of 32, resets the integrators for two cycles,
        drops valid and raises ovr until en falls.
-     - tests/test_seq.py (lasting and passing overload). The overload bench on transistors is pending.
+     - tests/test_seq.py (lasting and passing overload), and rows overload_recovery and
+       overload_missing_pulses (bench overload, on transistors at tt and ff_cold).
    * - R7
      - Fixed-width pulses do not remove accumulated period jitter, which caps SNR near 58 dB at 1 % rms.
      - medium
@@ -70,7 +71,9 @@ that covers it. A row whose bench is not built yet names the place where it will
      - medium
      - A row of the project's own holds bias settling to 0.8 us from zero state and after a supply
        ramp.
-     - Row bias_settle_fast (bench startup). The wake-up at 0.9 Ts at ss_cold is pending.
+     - Row bias_settle_fast (bench startup, on the blocks that the bias feeds), missed (see
+       signoff/pending), and rows wakeup_short_x1_cm, wakeup_short_dac and wakeup_short_dump at 0.9 Ts
+       and ss_cold.
    * - R9
      - A pulse taken from the clock level ends at the falling edge and follows the duty cycle.
      - medium

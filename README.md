@@ -34,62 +34,63 @@ is synthesisable SystemVerilog mapped to sky130_fd_sc_hd cells.
 
 ## Results
 
-The modulator, overload, wakeup_short, powerdown, dac_charge and gain benches hold the drawn core
-and simulate its extraction (capacitance only) with the other blocks as schematics. Their figures
-come from `signoff sim signoff/ctdsm.toml BENCH --corner CORNER --samples 0` (dac_charge and the
-modulator at tt also with their 8 samples) on the circuits of this commit. The gm1_hd3, noise,
-loops, startup and comparator figures come from the same command on the schematic of the blocks
-that those benches hold, on commit c5ae60e or earlier, whose first integrator is unchanged. The
-core's own rows come from `signoff run signoff/ctdsm_core.toml`.
+The modulator, overload, wakeup_short, powerdown, dac_charge, gain, startup and bias_loops benches
+hold the drawn core and simulate its extraction (capacitance only) with the other blocks as
+schematics. The gm1_hd3, noise, loops and comparator benches hold blocks on their schematics. Every
+figure below comes from one run of `signoff run signoff/ctdsm.toml --only spec` on commit 2924841
+(the four locked corners, and the 8 mismatch samples at tt where a row asks for them), except the
+drawn core's own row, which comes from `signoff run signoff/ctdsm_core.toml`.
 
 | Figure | Limit | Value | Corner | Bench | From |
 |---|---|---|---|---|---|
-| Ones-density, +0.3 V DC input | 0.73 to 0.77 | 0.746 | tt | modulator | extracted core |
-| Ones-density at the other corners | 0.70 to 0.80 | 0.719 (ss_cold), 0.715 (ss_hot), 0.793 (ff_cold) | | modulator | extracted core |
-| Ones-density over 8 mismatch samples | 0.70 to 0.80 | 0.734 to 0.754 | tt | modulator | extracted core |
+| Ones-density, +0.3 V DC input | 0.73 to 0.77 | 0.742 | tt | modulator | extracted core |
+| Ones-density at the other corners | 0.70 to 0.80 | 0.711 (ss_cold), 0.711 (ss_hot), 0.789 (ff_cold) | | modulator | extracted core |
+| Ones-density over 8 mismatch samples | 0.70 to 0.80 | 0.723 to 0.750 | tt | modulator | extracted core |
 | Lost DAC pulses after valid | 0 | 0 at every corner and sample | | modulator | extracted core |
 | Enable to valid | at most 3.0 us | 2.20 us at every corner | | modulator | extracted core |
-| Supply current, sequencer gates included | at most 450 uA | 385.7 uA (382.4 analog, 3.3 sequencer) | tt | modulator | extracted core |
-| x1 common mode at valid against the end of the run | at most 50 mV | 47.1 mV; 75.3 (ss_hot), 126.2 (ss_cold), 78.4 (ff_cold) missed | tt | modulator | extracted core |
-| Dump node at valid against the end of the run | at most 20 mV | 8.5 mV; 24.3 mV at ss_cold missed | tt | modulator | extracted core |
-| DAC source and sink at valid against the end, through a copy of one unit | at most 1 % | source 1.70 % missed at tt (1.40 to 1.90 % elsewhere), sink 0.08 % (1.10 % at ss_cold) | tt | modulator | extracted core |
-| State at valid at 0.9 Ts: x1 common mode, DAC, dump node | 50 mV, 1 %, 20 mV | 53.3 mV and 1.62 % (missed), 15.1 mV | ss_cold | wakeup_short | extracted core |
-| Overload recovery, density over 128 cycles after valid returns | 0.70 to 0.80 | 0.750 (0.789 at ff_cold) | tt | overload | extracted core |
-| Power-down current at 105 C, clock running | at most 2.0 uA | 1.38 uA | ff_cold | powerdown | extracted core |
-| DAC charge change, period 0.9 and 1.1 times nominal | at most 0.5 % | 0.06 % (worst 0.14 %, ss_cold) | tt | dac_charge | extracted core |
-| DAC charge change, 40 % and 60 % duty | at most 0.5 % | worst 0.18 % (ff_cold) | | dac_charge | extracted core |
-| Pulse end before the next edge at 0.9 Ts | at least 20 ns | 43.2 ns (30.3 ns at ss_cold) | tt | dac_charge | extracted core |
-| Charge per pulse | | 1.107 pC (1.045 at ss_hot, 1.178 at ss_cold) | tt | dac_charge | extracted core |
-| Charge per pulse, mismatch sigma over mean | at most 1.5 % | 2.20 % (missed; 1.19 % on the schematic) | tt, 8 samples | dac_charge | extracted core |
-| Temperature coefficient of the density gain | within ±100 ppm/K | -311 ppm/K; -27 (slow), -362 (ff_cold) | tt | gain | extracted core |
+| Supply current, sequencer gates included | at most 450 uA | 412.4 uA (409.0 analog, 3.4 sequencer) | tt | modulator | extracted core |
+| x1 common mode at valid against the end of the run | at most 50 mV | 36.8 mV; 14.1 (ss_hot), 21.9 (ss_cold), 166.9 (ff_cold, missed) | tt | modulator | extracted core |
+| Dump node at valid against the end of the run | at most 20 mV | 2.3 mV (worst 3.4 mV, ss_cold) | tt | modulator | extracted core |
+| DAC source and sink at valid against the end, through a copy of one unit | at most 1 % | source 0.74 % (1.38 % at ss_cold, missed), sink 0.17 % (worst 0.59 %) | tt | modulator | extracted core |
+| State at valid at 0.9 Ts: x1 common mode, DAC, dump node | 50 mV, 1 %, 20 mV | 43.3 mV, 0.52 %, 0.2 mV | ss_cold | wakeup_short | extracted core |
 | Enable to valid at 0.9 Ts | | 1.97 us | ss_cold | wakeup_short | extracted core |
-| x1 common mode while converting | | 0.902 V (0.897 to 0.926 V at the corners) | tt | modulator | extracted core |
-| Power-down current at 105 C, stretch row | stretch 0.5 uA | 1.38 uA | ff_cold | powerdown | extracted core |
-| First transconductor HD3 at full scale | at most -60 dBc | worst -60.05 dBc | ss_hot | gm1_hd3 | schematic |
-| First integrator noise, 200 Hz to 80 kHz, estimate | at most 35 uVrms | 36.7 uVrms (missed; 41.5 at 105 C) | tt, 27 C | int1_noise | schematic |
-| DAC noise referred to the input, estimate | at most 20 uVrms | 11.3 uVrms (16.4 at 105 C) | tt, 27 C | dac_noise | schematic |
-| First integrator common-mode loop margin | at least 55 deg | 73.5 deg (72.5 at ss_cold) | tt | loops | schematic |
-| First integrator DC gain | at least 50 dB | 52.2 dB (48.1 at ss_hot, missed) | tt | loops | schematic |
-| Bias settling, worst of enable and supply ramp | at most 0.8 us | worst 0.64 us (ss_hot) | | startup | schematic |
+| Overload recovery, density over 128 cycles after valid returns | 0.70 to 0.80 | 0.742 (0.781 at ff_cold), no lost pulse | tt | overload | extracted core |
+| Power-down current at 105 C, clock running | at most 2.0 uA | 1.39 uA (0.49 uA at tt) | ff_cold | powerdown | extracted core |
+| Power-down current at 105 C, stretch row | stretch 0.5 uA | 1.39 uA (0.88 uA with the clock stopped) | ff_cold | powerdown | extracted core |
+| DAC charge change, period 0.9 and 1.1 times nominal | at most 0.5 % | 0.014 % (worst 0.103 %, ss_hot) | tt | dac_charge | extracted core |
+| DAC charge change, 40 % and 60 % duty | at most 0.5 % | 0.10 % (worst 0.27 %, ff_cold) | tt | dac_charge | extracted core |
+| Pulse end before the next edge at 0.9 Ts | at least 20 ns | 39.7 ns (25.2 ns at ss_cold) | tt | dac_charge | extracted core |
+| Charge per pulse | | 1.109 pC (1.032 at ss_hot, 1.181 at ss_cold) | tt | dac_charge | extracted core |
+| Charge per pulse, mismatch sigma over mean | at most 1.5 % | 1.79 % (missed; 1.083 to 1.142 pC) | tt, 8 samples | dac_charge | extracted core |
+| Temperature coefficient of the density gain | within ±100 ppm/K | +8 ppm/K; +163 (slow corners, missed), +87 (ff_cold) | tt | gain | extracted core |
+| x1 common mode while converting | | 0.887 V (0.885 to 0.922 V at the corners) | tt | modulator | extracted core |
+| Bias settling on its real loads, worst of enable and supply ramp | at most 1.5 us | worst 1.39 us (ss_cold) | | startup | extracted core |
+| Bias settling, own row | at most 0.8 us | 0.90 to 1.39 us (missed at every corner) | | startup | extracted core |
+| Dump buffer and DAC reference loop margins | at least 55 deg | worst 81.9 and 71.3 deg | | bias_loops | extracted core |
+| First transconductor HD3 at full scale | at most -60 dBc | worst -61.26 dBc | ss_hot | gm1_hd3 | schematic |
+| First integrator noise, 200 Hz to 80 kHz, estimate | at most 35 uVrms | 34.5 uVrms (39.3 at 105 C, stretch row) | tt, 27 C | int1_noise | schematic |
+| DAC noise referred to the input, estimate | at most 20 uVrms | 11.4 uVrms (16.3 at 105 C) | tt, 27 C | dac_noise | schematic |
+| First integrator common-mode loop margin | at least 55 deg | 70.4 deg (worst 67.7, ss_cold) | tt | loops | schematic |
+| First integrator DC gain | at least 50 dB | 55.0 dB (worst 51.3, ss_hot) | tt | loops | schematic |
 | Comparator clock to output | at most 4 ns | worst 1.65 ns (ss_cold) | | comp_delay | schematic |
-| Drawn core | DRC and LVS clean | both clean, 347,078 um² | | ctdsm_core | layout |
+| Drawn core | DRC and LVS clean | both clean, 349,817 um² (limit 350,000) | | ctdsm_core | layout |
 
 The densities are read over 256 cycles, so one bit is 0.004. The density gain goes as the clock
-period over the ramp's R·C, so it follows the resistor and capacitor corners: 0.715 to 0.793 over the
-locked corners with the typical at 0.746 on the extracted core. The ramp capacitor is sized for the
-extracted core, so the core's schematic alone gives 0.797 at tt. `signoff/pending` gives every open row with its best figure
+period over the ramp's R·C, so it follows the resistor and capacitor corners: 0.711 to 0.789 over the
+locked corners with the typical at 0.742 on the extracted core. The ramp capacitor is sized for the
+extracted core, so the core's schematic alone gives more density than the drawn core. The supply
+row is judged at tt; at ff_cold the modulator draws 470.2 uA. `signoff/pending` gives every open row with its best figure
 and its reason, and doc/crossings.rst the runs at the crossings of the specification's ranges.
 
-One modulator run on the extracted core takes 12 to 16 CPU minutes with the 0.5 ns step while other runs share the machine
-(cpu_minutes of the modulator bench), and the sequencer's second circuit adds about 2.5 minutes. The
+One modulator run on the extracted core takes 22 to 27 CPU minutes with the 0.5 ns step while eight
+runs share the machine (cpu_minutes of the modulator bench), and the sequencer's second circuit adds about 2.5 minutes. The
 time step and what it costs are described in doc/design_notes.rst. `make check` runs the two signoff
 configurations at once.
 
 ## Layout
 
 The core (first integrator, DAC and pulse generator) is drawn by `layout/ctdsm_core.py` with
-`klayout.db` and measures 333.1 by 1042.1 um (347,078 um²), of which two rows hold devices that its
-floorplan does not yet place. doc/ctdsm_core_layout.rst describes the drawing, and `make layout`
+`klayout.db` and measures 331.1 by 1056.6 um (349,817 um²). doc/ctdsm_core_layout.rst describes the drawing, and `make layout`
 writes the GDS under build/.
 
 ![ctdsm_core layout](doc/ctdsm_core_layout.png)
