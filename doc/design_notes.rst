@@ -14,8 +14,8 @@ Enable unknown at time zero
 
 Overload detector hold time
    In the plan the run counter read ``dout`` on the rising edge of the gated clock, the same edge on
-   which the comparator changes it, so the clock tree's delay left no hold margin. ``dout`` is now captured on the
-   falling edge, half a period after it settles, and the run counter reads that flop.
+   which the comparator changes it, so the clock tree's delay left no hold margin. ``dout`` is now
+   captured on the falling edge, half a period after it settles, and the run counter reads that flop.
 
 Yosys renaming in a Tcl script
    ``rename`` inside ``yosys -c`` is Tcl's own command and renamed a Tcl procedure instead of the
@@ -310,29 +310,31 @@ Detector delay in the gain's temperature coefficient
    Loads 2 by 2 um for matching                           6.2          -157 / +8 / -75
    =====================================================  ===========  ==========================
 
-   In the second step the ramp's bias mirrors moved to the delay row to make room, which shortened
-   the detector nodes to 15 to 18 fF and the ramp's wiring from 65 to 46 fF. Without that fixed
-   capacitance the ramp's own coefficient is less negative, which is why the second line is worse. Two more steps were not kept. A 32 um wide pair cut the detector
-   only to 6.0 ns, and its gate capacitance on the ramp moved the coefficient at tt to -506 ppm/K. A
-   36 uA tail gave 5.5 ns at tt, but at 105 C the detector then sped up at ss and ff, and the
-   predicted coefficient spanned -105 to +106 ppm/K once centred.
+   In the second step the ramp's bias mirrors moved to the delay row to make room, which shortened the
+   detector nodes to 15 to 18 fF and the ramp's wiring from 65 to 46 fF. Without that fixed capacitance
+   the ramp's own coefficient is less negative, which is why the second line is worse. Two more steps
+   were not kept. A 32 um wide pair cut the detector only to 6.0 ns, and its gate capacitance on the
+   ramp moved the coefficient at tt to -506 ppm/K. A 36 uA tail gave 5.5 ns at tt, but at 105 C the
+   detector then sped up at ss and ff, and the predicted coefficient spanned -105 to +106 ppm/K once
+   centred.
 
-   With the 2 by 2 um loads the detector still spreads the coefficient over the corners by about
-   160 ppm/K, so the ramp capacitor was set again to centre that spread. NMOS 2 x (8 um by 3.28 um) and
+   With the 2 by 2 um loads the detector still spreads the coefficient over the corners by about 160
+   ppm/K, so the ramp capacitor was set again to centre that spread. NMOS 2 x (8 um by 3.28 um) and
    PMOS 3 x (8 um by 6.24 um) give -76.7 ppm/K at tt, +83.1 at ss_hot and +3.9 at ff_cold (bench gain,
    extracted), with the half-scale density at 27 C at 0.7439, 0.7130 and 0.7855 against 0.7437, 0.7124
-   and 0.7830 before. The detector draws 12 uA more from vdd, and the core grows to 348,179 um² (347,078 before),
-   because pcas now needs a spine between the two rows. In the modulator on the extracted core the
-   density stays at 0.746 at tt, 0.715 at ss_hot and 0.793 at ff_cold, with pulses of 34.5 to
-   35.1 ns at tt, and the supply current at tt rises from 385.7 to 402.6 uA (modulator). The
-   low-threshold device leaks with vdd across it in power-down, which raises the power-down current
-   at ff and 105 C from 1.38 to 1.40 uA (powerdown).
+   and 0.7830 before. The detector draws 12 uA more from vdd, and the core grows to 348,179 um²
+   (347,078 before), because pcas now needs a spine between the two rows. In the modulator on the
+   extracted core the density stays at 0.746 at tt, 0.715 at ss_hot and 0.793 at ff_cold, with pulses
+   of 34.5 to 35.1 ns at tt, and the supply current at tt rises from 385.7 to 402.6 uA (modulator). The
+   low-threshold device leaks with vdd across it in power-down, which raises the power-down current at
+   ff and 105 C from 1.38 to 1.40 uA (powerdown).
 
    Joined with the first integrator's wider input pair, the coefficient moves by about +80 ppm/K at
    every corner, to +8 at tt, +163 at the slow corners and +87 at ff_cold (gain, extracted). The
-   density gain is the charge per pulse against Gm1, so an equal shift at every corner points to
-   Gm1's own temperature slope, which has not been measured apart. The slow corners miss the row. Centring the spread again with the ramp capacitor's ratio would leave
-   about 155 ppm/K of spread against the 200 ppm/K window, and was not yet tried.
+   density gain is the charge per pulse against Gm1, so an equal shift at every corner points to Gm1's
+   own temperature slope, which has not been measured apart. The slow corners miss the row. Centring
+   the spread again with the ramp capacitor's ratio would leave about 155 ppm/K of spread against the
+   200 ppm/K window, and was not yet tried.
 
 Charge per pulse under mismatch on the extracted core
    Before the detector was made faster the charge per pulse varied by 2.20 % over the 8 samples at
@@ -352,10 +354,10 @@ DAC currents in the extracted core
    The modulator's measurement read the DAC's source and sink from the cascodes' drain currents
    (``@m...[id]``), which the extracted core doesn't have: its devices are renumbered. Copies of the
    DAC's units in the bench, with their gates and drains forced to the DAC's nets, failed too, because
-   signoff gives a net its extracted name (xdac_pgate) only where the deck itself holds the core, and the
-   modulator's deck reaches it through ctdsm. The deck now saves the DAC's bias lines and unit drains
-   under both names, and a short second circuit of one source unit and one sink unit, at the run's
-   corner and sample, gives their currents at each window's mean voltages.
+   signoff gives a net its extracted name (xdac_pgate) only where the deck itself holds the core, and
+   the modulator's deck reaches it through ctdsm. The deck now saves the DAC's bias lines and unit
+   drains under both names, and a short second circuit of one source unit and one sink unit, at the
+   run's corner and sample, gives their currents at each window's mean voltages.
 
 DAC source moving after valid in the extracted core
    On the extracted core the DAC source at valid differed from its value at the end of the run by
@@ -417,9 +419,9 @@ Benches
 -------
 
 Loop breaks need the outer cells
-   signoff loads a cell's file only when the deck instantiates the listed cell, so a loops deck that used
-   only the ``*_core`` cells failed with an unknown subcircuit. The loops bench also builds a closed copy
-   from the outer cells, which gives the first integrator's DC gain as well.
+   signoff loads a cell's file only when the deck instantiates the listed cell, so a loops deck that
+   used only the ``*_core`` cells failed with an unknown subcircuit. The loops bench also builds a
+   closed copy from the outer cells, which gives the first integrator's DC gain as well.
 
 Co-simulation and rejected time steps
    ``d_cosim`` can't take back a time step. With 10 ps of output delay, ngspice sometimes cut a step
