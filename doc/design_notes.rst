@@ -184,6 +184,15 @@ First integrator noise and DC gain
    The wakeup_short bench at 0.9 Ts and ss_cold gives 35.1 mV for x1's common mode (53.3 mV before),
    0.79 % for the DAC (1.62 % before) and 10.3 mV for the dump node.
 
+First integrator common mode after valid
+   The row x1_cm_at_valid compares the two cycles after valid with the end of the run, and it passes
+   at three corners while x1's common mode is still moving. In the modulator waveforms of the spec run
+   on commit 2924841 the common mode at ss_cold sits at 1.36 V from 0.3 to 2 us after valid and comes
+   back near 0.89 V only 3.3 us after it. At tt and ff_cold it rings by about ±150 mV with a period
+   near 1 us until 1.3 us after valid, so the figure at valid depends on where the ringing stands then
+   (36.8 mV at tt, 166.9 mV at ff_cold). The measurement must take every cycle of a window after valid,
+   and the loop's large-signal recovery after reset is the suspected cause, not yet shown.
+
 Bias
 ----
 
