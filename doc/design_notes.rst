@@ -190,8 +190,10 @@ First integrator common mode after valid
    on commit 2924841 the common mode at ss_cold sits at 1.36 V from 0.3 to 2 us after valid and comes
    back near 0.89 V only 3.3 us after it. At tt and ff_cold it rings by about ±150 mV with a period
    near 1 us until 1.3 us after valid, so the figure at valid depends on where the ringing stands then
-   (36.8 mV at tt, 166.9 mV at ff_cold). The measurement must take every cycle of a window after valid,
-   and the loop's large-signal recovery after reset is the suspected cause, not yet shown.
+   (36.8 mV at tt, 166.9 mV at ff_cold). The measurement now compares every two-cycle window after
+   valid with the end of the run, for x1's common mode and for vdump. Recomputed from the same
+   waveforms, x1 lies up to 139 mV off at tt and 481 mV at ss_cold, and vdump up to 10.9 mV. The
+   loop's large-signal recovery after reset is the suspected cause, not yet shown.
 
 Bias
 ----

@@ -30,6 +30,15 @@ def modulator_table(folder):
     return table
 
 
+def worst_window_shift(time, value, edges, span=2):
+    """Largest distance of a span-cycle mean after the first edge from the mean of the last span cycles."""
+    if len(edges) < 2 * span + 1:
+        raise MeasureError(f"{len(edges) - 1} cycles are too few for windows of {span}")
+    closing = waveform.mean_between(time, value, edges[-1 - span], edges[-1])
+    means = [waveform.mean_between(time, value, edges[k], edges[k + span]) for k in range(len(edges) - span)]
+    return max(abs(mean - closing) for mean in means)
+
+
 def modulator_figures(table, vdd, unit_currents, cycles=256, compared=8):
     """Ones-density, DAC pulses, wake-up and state at valid, printed; returns the window, valid and lost pulses.
 
@@ -52,13 +61,13 @@ def modulator_figures(table, vdd, unit_currents, cycles=256, compared=8):
         print(f"pulse_width_min_ns = {widths.min() * 1e9:.4f}")
         print(f"pulse_width_max_ns = {widths.max() * 1e9:.4f}")
 
-    # state at valid against the end of the run
+    # state from valid on against the end of the run
+    # Every two-cycle window after valid is compared, because a level that passes through its final
+    # value at valid and moves on has not settled.
     x1_cm = (table["v(xdut.x1p)"] + table["v(xdut.x1n)"]) / 2
     first, last = (edges[0], edges[compared]), (edges[-1 - compared], edges[-1])
-    opening, closing = (edges[0], edges[2]), (edges[-3], edges[-1])
-    cm_shift = waveform.mean_between(time, x1_cm, *opening) - waveform.mean_between(time, x1_cm, *closing)
-    dump_shift = (waveform.mean_between(time, table["v(xdut.vdump)"], *opening)
-                  - waveform.mean_between(time, table["v(xdut.vdump)"], *closing))
+    cm_shift = worst_window_shift(time, x1_cm, edges)
+    dump_shift = worst_window_shift(time, table["v(xdut.vdump)"], edges)
     points = [tuple(waveform.mean_between(time, table[column], *window) for column in DAC_COLUMNS)
               for window in (first, last)]
     widths = [waveform.mean_pulse_width(time, table["v(xdut.xcore.up)"], table["v(xdut.xcore.dn)"], vdd, *window)

@@ -389,3 +389,24 @@ def test_startup_reports_the_slower_case(tmp_path, capsys):
 
 def test_startup_fails_without_its_table(tmp_path):
     assert main(["startup", "--folder", str(tmp_path), "--vdd", "1.8"]) == 1
+
+
+def test_worst_window_shift_sees_a_later_excursion():
+    from measure.__main__ import worst_window_shift
+    time = np.linspace(0, 60 * PERIOD, 3001)
+    edges = np.arange(61) * PERIOD
+    level = np.full_like(time, 0.9)
+    # settled at the first edge, then 200 mV high over cycles 20 to 29
+    high = level + np.where((time >= 20 * PERIOD) & (time < 30 * PERIOD), 0.2, 0.0)
+    assert worst_window_shift(time, high, edges) == pytest.approx(0.2, rel=1e-3)
+    # the same excursion low, and a smaller one first with the larger after it
+    low = level - np.where((time >= 20 * PERIOD) & (time < 30 * PERIOD), 0.2, 0.0)
+    assert worst_window_shift(time, low, edges) == pytest.approx(0.2, rel=1e-3)
+    both = level + np.where(time < 10 * PERIOD, 0.05, 0.0) + np.where((time >= 40 * PERIOD) & (time < 44 * PERIOD), 0.12, 0.0)
+    assert worst_window_shift(time, both, edges) == pytest.approx(0.12, rel=1e-3)
+    reverse = level + np.where(time < 10 * PERIOD, 0.12, 0.0) + np.where((time >= 40 * PERIOD) & (time < 44 * PERIOD), 0.05, 0.0)
+    assert worst_window_shift(time, reverse, edges) == pytest.approx(0.12, rel=1e-3)
+    # settled throughout
+    assert worst_window_shift(time, level, edges) == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(MeasureError):
+        worst_window_shift(time, level, edges[:4])

@@ -39,7 +39,9 @@ hold the drawn core and simulate its extraction (capacitance only) with the othe
 schematics. The gm1_hd3, noise, loops and comparator benches hold blocks on their schematics. Every
 figure below comes from one run of `signoff run signoff/ctdsm.toml --only spec` on commit 2924841
 (the four locked corners, and the 8 mismatch samples at tt where a row asks for them), except the
-drawn core's own row, which comes from `signoff run signoff/ctdsm_core.toml`.
+drawn core's own row, which comes from `signoff run signoff/ctdsm_core.toml`. The x1 common-mode and
+dump-node rows were recomputed from that run's waveforms after their measurement began to compare every
+two-cycle window after valid, not only the first ("recomputed").
 
 | Figure | Limit | Value | Corner | Bench | From |
 |---|---|---|---|---|---|
@@ -49,10 +51,10 @@ drawn core's own row, which comes from `signoff run signoff/ctdsm_core.toml`.
 | Lost DAC pulses after valid | 0 | 0 at every corner and sample | | modulator | extracted core |
 | Enable to valid | at most 3.0 us | 2.20 us at every corner | | modulator | extracted core |
 | Supply current, sequencer gates included | at most 450 uA | 412.4 uA (409.0 analog, 3.4 sequencer) | tt | modulator | extracted core |
-| x1 common mode at valid against the end of the run | at most 50 mV | 36.8 mV; 14.1 (ss_hot), 21.9 (ss_cold), 166.9 (ff_cold, missed) | tt | modulator | extracted core |
-| Dump node at valid against the end of the run | at most 20 mV | 2.3 mV (worst 3.4 mV, ss_cold) | tt | modulator | extracted core |
+| x1 common mode from valid on, worst two-cycle mean against the end of the run | at most 50 mV | 139 mV (missed); 65 (ss_hot), 481 (ss_cold), 217 (ff_cold), 117 to 146 over the samples | tt | modulator | extracted core, recomputed |
+| Dump node from valid on, worst two-cycle mean against the end of the run | at most 20 mV | 2.3 mV (worst 10.9 mV, ss_cold) | tt | modulator | extracted core, recomputed |
 | DAC source and sink at valid against the end, through a copy of one unit | at most 1 % | source 0.74 % (1.38 % at ss_cold, missed), sink 0.17 % (worst 0.59 %) | tt | modulator | extracted core |
-| State at valid at 0.9 Ts: x1 common mode, DAC, dump node | 50 mV, 1 %, 20 mV | 43.3 mV, 0.52 %, 0.2 mV | ss_cold | wakeup_short | extracted core |
+| State from valid on at 0.9 Ts: x1 common mode, DAC, dump node | 50 mV, 1 %, 20 mV | 479 mV (missed), 0.52 %, 10.9 mV | ss_cold | wakeup_short | extracted core, recomputed |
 | Enable to valid at 0.9 Ts | | 1.97 us | ss_cold | wakeup_short | extracted core |
 | Overload recovery, density over 128 cycles after valid returns | 0.70 to 0.80 | 0.742 (0.781 at ff_cold), no lost pulse | tt | overload | extracted core |
 | Power-down current at 105 C, clock running | at most 2.0 uA | 1.39 uA (0.49 uA at tt) | ff_cold | powerdown | extracted core |
