@@ -237,3 +237,9 @@ are that review and the review of the changed plan that followed it.
      - high
      - A filter pole well below the band, bypassed in reset, and mirror devices sized for flicker.
      - The DAC .noise bench and its row.
+   * - R30
+     - +0.6 V DC raises ovr at tt. Power-down with the clock running exceeds 2.0 uA from a clkbuf_1
+       driver, or at ss, 1.98 V, 105 C.
+     - medium
+     - No circuit change. The README's tables state both.
+     - Documents only.
